@@ -1,0 +1,32 @@
+# Doolga build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup stability startup
+
+.PHONY: all check signoff test typical gmid clean
+
+all: check
+
+# full sign-off of every configuration, then the project's own tests
+check: signoff test
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole circuit at the typical corner, one bench after another
+typical:
+	@for bench in $(TYPICAL_BENCHES); do \
+	  $(SIGNOFF) sim signoff/doolga.toml $$bench --corner tt || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+* Doolga active power at 2 MS/s
+
+.include benches/harness.spice
+.param tper=500n
+.param word=255 word_a={word} word_b={word} t_switch=1
+.include benches/code_word.spice
+
+Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
+Vpd pd_s 0 0
+Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
+
+* full-scale staircase
+.param amp={0.36/gnom}
+.include benches/input_steps.spice
+
+.control
+set num_threads=1
+save i(vdda) i(vddd)
+tran 0.2n 3.5u 0 1n
+* average over two whole periods after the preset
+meas tran ia avg i(vdda) from=2.5u to=3.5u
+meas tran id avg i(vddd) from=2.5u to=3.5u
+let p_a = -ia * vdd * 1e6
+let p_d = -id * vddd * 1e6
+let p_active = p_a + p_d
+print p_a p_d
+echo "p_active_uw = $&p_active"
+.endc
+
+.end

@@ -1,0 +1,31 @@
+* Doolga wake-up from power-down
+
+.include benches/harness.spice
+.param tper=500n
+.param word=255 word_a={word} word_b={word} t_switch=1
+.include benches/code_word.spice
+
+* clock runs throughout
+Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
+* power-down released 0.5 ns after the rising edge at 2.5 periods
+* The preset follows the logic: high in power-down and four periods after.
+.param trelease={2.5*tper+0.5n}
+Vpd pd_s 0 pwl(0 {vddd} {trelease} {vddd} {trelease+1n} 0)
+Vpre pre_s 0 pwl(0 {vddd} {trelease+4*tper} {vddd} {trelease+4*tper+1n} 0)
+
+* constant input at 90% of the 0.8 Vpp output
+.param gnom={pwr(2,floor(word/64))*(192+word-64*floor(word/64))/(192-word+64*floor(word/64))}
+.param amp={0.36/gnom}
+Bsp src_p 0 V = vdd/2 + 0.5*amp
+Bsn src_n 0 V = vdd/2 - 0.5*amp
+
+.control
+set num_threads=1
+save v(clk) v(pd) v(outp) v(outn)
+tran 0.2n 9.02u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat v(clk) v(pd) v(outp) v(outn)
+.endc
+
+.end

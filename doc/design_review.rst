@@ -1,0 +1,105 @@
+Doolga design review
+====================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported only faults that they could
+show. A second reading of the plan and the specification added cases 7 to 9.
+Each row gives the failing case, its severity, the fix and the test or run that
+covers it. Where no test covers a case yet, the row says so and the item stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - The fine array had no VCMI pin and the coarse stage no summing-node
+       pins, so the fine summing nodes could only be reset to VCM (0.54 V at
+       ss_cold). The PMOS input pair would then need 1.17 V at its source on
+       a 1.08 V supply, and the fine stage gives no gain.
+     - major
+     - VCMI on both stages, SP and SN on both stages, RST_N on the macro.
+       The port table of every block was checked against ``doolga_core``.
+     - ``function`` and ``function_typical`` rows (whole circuit, ss_cold in
+       CI). The ``stability`` bench prints each op-amp's tail headroom.
+   * - 2
+     - The gain word races the clock phases. A word loaded at a CLK edge
+       reaches the switches while the old phase is still closed, and at
+       191 to 192 all six Cx bits leave the opposite output during the fine
+       hold (up to 0.9 dB error at the next stage's sample).
+     - major
+     - Each stage takes its part of the word through a latch that is
+       transparent only in its own sampling phase (G[7:6] in p1, G[5:0] in
+       p2).
+     - ``code_change`` project row at every corner.
+   * - 3
+     - With CLK running in power-down, about 20 flops of the control logic
+       draw 1.1 to 1.4 uA at ff_hot, so the macro reaches 2.2 to 2.4 uA
+       against 2 uA. d_cosim draws no supply current, so a bench built on it
+       would pass.
+     - major
+     - The logic gates its registers' clock with sg13g2_lgcp_1 while pd_core
+       is high. The pd and power benches run the routed logic as kit cells.
+     - Not covered yet. The logic is not built, so ``pd_current`` and
+       ``power`` measure the analog core alone, and the logic rows are
+       pending.
+   * - 4
+     - PD clamps the current-source gates and the bias reference, so the
+       CMFB capacitors start about 0.45 V wrong after power-down. The
+       outputs clip and the CMFB needs 5 to 9 us to recover, against 5 us.
+     - major
+     - PRE input: in power-down and for four periods after release the
+       op-amp outputs are tied to VCM and every CMFB capacitor sits across
+       its refresh-phase nodes.
+     - ``wakeup`` row at every corner, started from the power-down state.
+       The cases with the outputs at each rail are not run yet (pending).
+   * - 5
+     - A positive-feedback capacitor loads the output by Cx(1+beta), not
+       Cx(1-beta). At code 255 and ss_hot the fine load is 2.5 pF, not
+       1.8 pF, so tau is 21 ns against 20 ns.
+     - minor
+     - Loads budgeted as CL + Cneg(1-beta) + Cpos(1+beta) + CMFB at wcs.
+       Fine op-amp gm1 at least 0.30 mS.
+     - ``settling`` row at every corner.
+   * - 6
+     - The bench table, the planted faults and the core's extraction sum to
+       about 190 CPU minutes, over the 30-minute aim on 8 cores.
+     - minor
+     - Whole-circuit decks simulate only the periods that their measure
+       needs. CI prints each bench's minutes.
+     - The CI log of every landing.
+   * - 7
+     - The word at a CLK rising edge changes g_core about 0.5 ns later,
+       before p2 falls. A G[5:0] latch transparent in p2 alone therefore
+       takes the next word after the array has sampled with the old one,
+       and 191 followed by 192 gives 14.5 dB where 17.96 dB is due.
+     - major
+     - G[5:0] pass a latch transparent in p1 and then one transparent in
+       p2, so the non-overlap guarantees the hold time.
+     - ``code_change`` project row, run with the word 0.2 ns and 20 ns after
+       each CLK rising edge at every corner.
+   * - 8
+     - With a stretched clock the coarse output has settled long before p1,
+       so timing OUTP/OUTN alone hides a slow coarse stage. A coarse tau of
+       35 ns leaves 0.25% error at 2 MS/s and every row still passes.
+     - major
+     - The settling bench also times the coarse output from the CLK falling
+       edge that starts its hold, loaded by the fine array, against the same
+       error referred through the fine gain, and reports the longer time.
+     - ``settling`` row (``t_coarse_ns`` and ``t_fine_ns`` are printed).
+   * - 9
+     - Both op-amps are compensated by their load, which they lose in their
+       own sampling phase. A common-mode loop with 68 degrees when loaded can
+       fall to about 35 degrees unloaded, and a bench at the largest
+       feedback factor alone would pass.
+     - major
+     - The common-mode loop of each op-amp is measured in both phases with
+       that phase's switch states and load, and the lower margin is
+       reported.
+     - ``stability_cm_coarse`` and ``stability_cm_fine`` rows (both phases
+       are printed).
