@@ -15,7 +15,7 @@ Bsn src_n 0 V = vdd/2 - 0.01
 .control
 set num_threads=1
 save i(vdda) i(vddd)
-tran 0.5n 4u 0 5n
+tran 0.5n 4u 0 5n uic
 * average over four clock periods once the state is set
 meas tran ia avg i(vdda) from=2u to=4u
 meas tran id avg i(vddd) from=2u to=4u

@@ -16,7 +16,7 @@ Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 .control
 set num_threads=1
 save i(vdda) i(vddd)
-tran 0.2n 3.5u 0 1n
+tran 0.2n 3.5u 0 1n uic
 * average over two whole periods after the preset
 meas tran ia avg i(vdda) from=2.5u to=3.5u
 meas tran id avg i(vddd) from=2.5u to=3.5u

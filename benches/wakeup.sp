@@ -22,7 +22,7 @@ Bsn src_n 0 V = vdd/2 - 0.5*amp
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn)
-tran 0.2n 9.02u 0 2n
+tran 0.2n 9.02u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(pd) v(outp) v(outn)

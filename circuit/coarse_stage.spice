@@ -1,0 +1,151 @@
+* Doolga coarse stage
+
+.subckt coarse_inv A Y VDD VSS wn=0.5u wp=1u
+XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends coarse_inv
+
+* A is the late input, next to the output
+.subckt coarse_nand2 A B Y VDD VSS wn=1u wp=1u
+XNA Y A mid VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XNB mid B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends coarse_nand2
+
+.subckt coarse_nor2 A B Y VDD VSS wn=0.5u wp=2u
+XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XPA Y A mid VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XPB mid B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends coarse_nor2
+
+* Static latch, transparent while CK is high
+.subckt coarse_latch D Q QB CK CKB VDD VSS
+XNI D CK store VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI D CKB store VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+Xfirst store QB VDD VSS coarse_inv wn=0.5u wp=1u
+Xsecond QB Q VDD VSS coarse_inv wn=0.5u wp=1u
+XNF Q CKB store VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPF Q CK store VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+.ends coarse_latch
+
+* One unit per instance, top plate (PLUS) on the summing node
+.subckt coarse_unit TOP BOTTOM
+XC TOP BOTTOM cap_cmim w=12.86u l=12.86u
+.ends coarse_unit
+
+.subckt coarse_stage VDDA VDDD VSS INP INN VCM VCMI SP SN OUTP OUTN G7 G6 P1 P1B P1A P1AB P2 P2B P2A P2AB
+
+* latch the code in p1
+Xlatch7 G7 code7 code7_n P1 P1B VDDD VSS coarse_latch
+Xlatch6 G6 code6 code6_n P1 P1B VDDD VSS coarse_latch
+
+* decode the flipping groups
+Xspare_n code7_n code6_n nsel_spare VDDD VSS coarse_nand2 wn=0.5u wp=0.5u
+Xspare nsel_spare sel_spare VDDD VSS coarse_inv wn=0.5u wp=1u
+Xboth code7 code6 both_n VDDD VSS coarse_nand2 wn=0.5u wp=0.5u
+Xone both_n nsel_spare sel_one VDDD VSS coarse_nand2 wn=0.5u wp=0.5u
+Xone_n sel_one nsel_one VDDD VSS coarse_inv wn=0.5u wp=1u
+
+* gate the flip switches with p2
+Xflip_one_b P2 sel_one flip_one_b VDDD VSS coarse_nand2 wn=1.5u wp=1u
+Xflip_one P2B nsel_one flip_one VDDD VSS coarse_nor2 wn=0.5u wp=1.5u
+Xflip_spare_b P2 sel_spare flip_spare_b VDDD VSS coarse_nand2 wn=1.5u wp=1u
+Xflip_spare P2B nsel_spare flip_spare VDDD VSS coarse_nor2 wn=0.5u wp=1.5u
+Xflip_two_b P2 code6_n flip_two_b VDDD VSS coarse_nand2 wn=3u wp=2u
+Xflip_two P2B code6 flip_two VDDD VSS coarse_nor2 wn=1u wp=3u
+Xflip_four_b P2 code7_n flip_four_b VDDD VSS coarse_nand2 wn=6u wp=4u
+Xflip_four P2B code7 flip_four VDDD VSS coarse_nor2 wn=2u wp=6u
+
+* gate the shorting switches with p2
+Xshort_one_b P2 nsel_one short_one_b VDDD VSS coarse_nand2 wn=1u wp=0.7u
+Xshort_one P2B sel_one short_one VDDD VSS coarse_nor2 wn=0.3u wp=1u
+Xshort_spare_b P2 nsel_spare short_spare_b VDDD VSS coarse_nand2 wn=1u wp=0.7u
+Xshort_spare P2B sel_spare short_spare VDDD VSS coarse_nor2 wn=0.3u wp=1u
+Xshort_two_b P2 code6 short_two_b VDDD VSS coarse_nand2 wn=2u wp=1.4u
+Xshort_two P2B code6_n short_two VDDD VSS coarse_nor2 wn=0.6u wp=2u
+Xshort_four_b P2 code7 short_four_b VDDD VSS coarse_nand2 wn=4u wp=2.8u
+Xshort_four P2B code7_n short_four VDDD VSS coarse_nor2 wn=1.2u wp=4u
+
+* summing-node reset
+XMresetp SP P1A VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=1
+XMresetn SN P1A VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=1
+
+* unit capacitors, groups of 1, 1, 2 and 4
+XCone_p SP one_p coarse_unit
+XCone_n SN one_n coarse_unit
+XCspare_p SP spare_p coarse_unit
+XCspare_n SN spare_n coarse_unit
+XCtwo_p1 SP two_p coarse_unit
+XCtwo_p2 SP two_p coarse_unit
+XCtwo_n1 SN two_n coarse_unit
+XCtwo_n2 SN two_n coarse_unit
+XCfour_p1 SP four_p coarse_unit
+XCfour_p2 SP four_p coarse_unit
+XCfour_p3 SP four_p coarse_unit
+XCfour_p4 SP four_p coarse_unit
+XCfour_n1 SN four_n coarse_unit
+XCfour_n2 SN four_n coarse_unit
+XCfour_n3 SN four_n coarse_unit
+XCfour_n4 SN four_n coarse_unit
+
+* input sampling switches
+XMsample_one_pn INP P1 one_p VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMsample_one_pp INP P1B one_p VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+XMsample_one_nn INN P1 one_n VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMsample_one_np INN P1B one_n VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+XMsample_spare_pn INP P1 spare_p VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMsample_spare_pp INP P1B spare_p VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+XMsample_spare_nn INN P1 spare_n VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMsample_spare_np INN P1B spare_n VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+XMsample_two_pn INP P1 two_p VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMsample_two_pp INP P1B two_p VDDA sg13_lv_pmos w=8u l=0.13u ng=1
+XMsample_two_nn INN P1 two_n VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMsample_two_np INN P1B two_n VDDA sg13_lv_pmos w=8u l=0.13u ng=1
+XMsample_four_pn INP P1 four_p VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XMsample_four_pp INP P1B four_p VDDA sg13_lv_pmos w=16u l=0.13u ng=1
+XMsample_four_nn INN P1 four_n VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XMsample_four_np INN P1B four_n VDDA sg13_lv_pmos w=16u l=0.13u ng=1
+
+* flip switches
+XMflip_one_pn OUTP flip_one one_p VSS sg13_lv_nmos w=6u l=0.13u ng=1
+XMflip_one_pp OUTP flip_one_b one_p VDDA sg13_lv_pmos w=12u l=0.13u ng=1
+XMflip_one_nn OUTN flip_one one_n VSS sg13_lv_nmos w=6u l=0.13u ng=1
+XMflip_one_np OUTN flip_one_b one_n VDDA sg13_lv_pmos w=12u l=0.13u ng=1
+XMflip_spare_pn OUTP flip_spare spare_p VSS sg13_lv_nmos w=6u l=0.13u ng=1
+XMflip_spare_pp OUTP flip_spare_b spare_p VDDA sg13_lv_pmos w=12u l=0.13u ng=1
+XMflip_spare_nn OUTN flip_spare spare_n VSS sg13_lv_nmos w=6u l=0.13u ng=1
+XMflip_spare_np OUTN flip_spare_b spare_n VDDA sg13_lv_pmos w=12u l=0.13u ng=1
+XMflip_two_pn OUTP flip_two two_p VSS sg13_lv_nmos w=12u l=0.13u ng=1
+XMflip_two_pp OUTP flip_two_b two_p VDDA sg13_lv_pmos w=24u l=0.13u ng=1
+XMflip_two_nn OUTN flip_two two_n VSS sg13_lv_nmos w=12u l=0.13u ng=1
+XMflip_two_np OUTN flip_two_b two_n VDDA sg13_lv_pmos w=24u l=0.13u ng=1
+XMflip_four_pn OUTP flip_four four_p VSS sg13_lv_nmos w=24u l=0.13u ng=1
+XMflip_four_pp OUTP flip_four_b four_p VDDA sg13_lv_pmos w=48u l=0.13u ng=1
+XMflip_four_nn OUTN flip_four four_n VSS sg13_lv_nmos w=24u l=0.13u ng=1
+XMflip_four_np OUTN flip_four_b four_n VDDA sg13_lv_pmos w=48u l=0.13u ng=1
+
+* shorting switches
+XMshort_one_n one_p short_one one_n VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMshort_one_p one_p short_one_b one_n VDDA sg13_lv_pmos w=8u l=0.13u ng=1
+XMshort_spare_n spare_p short_spare spare_n VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMshort_spare_p spare_p short_spare_b spare_n VDDA sg13_lv_pmos w=8u l=0.13u ng=1
+XMshort_two_n two_p short_two two_n VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XMshort_two_p two_p short_two_b two_n VDDA sg13_lv_pmos w=16u l=0.13u ng=1
+XMshort_four_n four_p short_four four_n VSS sg13_lv_nmos w=16u l=0.13u ng=1
+XMshort_four_p four_p short_four_b four_n VDDA sg13_lv_pmos w=32u l=0.13u ng=1
+
+* estimated plate and wire loads
+XCPsp SP VSS cparasitic c=15f
+XCPsn SN VSS cparasitic c=15f
+XCPone_p one_p VSS cparasitic c=6f
+XCPone_n one_n VSS cparasitic c=6f
+XCPspare_p spare_p VSS cparasitic c=6f
+XCPspare_n spare_n VSS cparasitic c=6f
+XCPtwo_p two_p VSS cparasitic c=8f
+XCPtwo_n two_n VSS cparasitic c=8f
+XCPfour_p four_p VSS cparasitic c=12f
+XCPfour_n four_n VSS cparasitic c=12f
+
+.ends coarse_stage

@@ -1,0 +1,100 @@
+* Doolga fine op-amp
+
+* NMOS cascode booster
+* The input pair has its body on VDDA, which lifts its source node and leaves XM2 enough
+* VSD to drive the cascode gate at ss_hot.
+.subckt opamp_fine_boostn VDDA VSS INM REF OUT VBP
+XMT bt VBP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1  $ half a source unit, 1.4 uA
+XM1 bd REF bt VDDA sg13_lv_pmos w=2u l=2u ng=1  $ gm/ID 13 (table), long for gain
+XM2 OUT INM bt VDDA sg13_lv_pmos w=2u l=2u ng=1  $ as XM1
+XM3 bd bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1  $ long for output resistance
+XM4 OUT bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1  $ as XM3
+.ends opamp_fine_boostn
+
+* PMOS cascode booster
+.subckt opamp_fine_boostp VDDA VSS INM REF OUT VBN
+XMT bt VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1  $ quarter of a sink unit, 0.8 uA
+XM1 da INM bt VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ narrow, keeps bt below da
+XM2 db REF bt VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ as XM1
+XM3 da da VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ gm/ID 19 (table), low VSG
+XM4 dc da VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
+XM5 db db VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
+XM6 OUT db VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
+XM7 dc dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 15, long for gain
+XM8 OUT dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ as XM7
+.ends opamp_fine_boostp
+
+* amplifier with the CMFB loop open
+* CMS (sense capacitors) and CMC (CMFB sink gates) are joined in opamp_fine below. They
+* are separate here so that the stability testbench can break the common-mode loop.
+.subckt opamp_fine_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC
+
+* input pair and tail
+XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ 14 source units, 38 uA
+XM1 xn INP tail tail sg13_lv_pmos w=35u l=0.15u ng=7  $ gm/ID 22 at 0.54 uA/um (table), gm 0.44 mS
+XM2 xp INN tail tail sg13_lv_pmos w=35u l=0.15u ng=7  $ as XM1
+
+* folding sinks
+* Only a quarter of each sink follows the CMFB node. This keeps the common-mode loop
+* gain low enough for the sampling phase, where the shorted outputs carry no load.
+XMSP xp VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=10  $ 10 sink units, gm/ID 23 (table)
+XMSN xn VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=10  $ as XMSP
+XMFP xp CMC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=3  $ 3 sink units under CMFB
+XMFN xn CMC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=3  $ as XMFP
+
+* boosted NMOS cascodes
+XMCP OUTP gp xp VSS sg13_lv_nmos w=10u l=0.5u ng=1  $ gm/ID 20 at 13 uA (table)
+XMCN OUTN gn xn VSS sg13_lv_nmos w=10u l=0.5u ng=1  $ as XMCP
+XBP VDDA VSS xp VBNC gp VBP opamp_fine_boostn
+XBN VDDA VSS xn VBNC gn VBP opamp_fine_boostn
+
+* PMOS sources and boosted cascodes
+XMTP yp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=5  $ 5 source units, 13 uA
+XMTN yn VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=5  $ as XMTP
+XMKP OUTP hp yp VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=5  $ gm/ID 18 (table)
+XMKN OUTN hn yn VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=5  $ as XMKP
+XQP VDDA VSS yp VBPC hp VBN opamp_fine_boostp
+XQN VDDA VSS yn VBPC hn VBN opamp_fine_boostp
+
+* common-mode sense
+XCCP OUTP CMS cap_cmim w=5.8u l=5.8u  $ 50 fF, small against the 2.5 pF load
+XCCN OUTN CMS cap_cmim w=5.8u l=5.8u  $ as XCCP
+XCSP ap bp cap_cmim w=4.1u l=4.1u  $ 25 fF, half of XCCP
+XCSN an bn cap_cmim w=4.1u l=4.1u  $ as XCSP
+
+* CMFB refresh in the hold phase
+* The switched capacitors are refreshed in the hold phase and shared in the sampling
+* phase, so that the charge sharing moves the outputs only while they are shorted.
+XMR1 ap PH VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum, 25 fF to charge
+XMR2 ap PHB VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum
+XMR3 an PH VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMR4 an PHB VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum
+XMR5 bp PH VBN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMR6 bn PH VBN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+
+* CMFB sharing in the sampling phase
+XMX1 ap PS OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMX2 ap PSB OUTP VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum
+XMX3 an PS OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMX4 an PSB OUTN VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum
+XMX5 bp PS CMS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMX6 bn PS CMS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+
+* output short in the sampling phase
+XMS1 OUTP PS OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ about 2 kOhm at tt
+XMS2 OUTP PSB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1  $ twice XMS1
+
+* preset
+XMI1 preb PRE VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum inverter
+XMI2 preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum inverter
+XMP1 OUTP PRE VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ about 5 kOhm at tt
+XMP2 OUTP preb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ twice XMP1
+XMP3 OUTN PRE VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ as XMP1
+XMP4 OUTN preb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMP2
+XMP5 CMS PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ VBN is low, NMOS alone
+
+.ends opamp_fine_core
+
+.subckt opamp_fine VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB
+Xcore VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB cmfb cmfb opamp_fine_core
+.ends opamp_fine
