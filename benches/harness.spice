@@ -3,14 +3,14 @@
 .include circuit/doolga_core.spice
 
 * supplies ramped from zero, and a separate one for the bench's own load switches
-* Every deck starts from all nodes at zero (uic), because the clocked core
+* Every transient starts from all nodes at zero (uic), because the clocked core
 * has no DC operating point, so the supplies ramp up as at power-on.
-Vdda vdda 0 pwl(0 0 100n {vdd})
-Vddd vddd 0 pwl(0 0 100n {vddd})
+Vdda vdda 0 dc {vdd} pwl(0 0 100n {vdd})
+Vddd vddd 0 dc {vddd} pwl(0 0 100n {vddd})
 Vbench vdd_bench 0 {vdd}
 
 * common mode from the channel, 500 Ohm and 10 pF
-Vvcm vcm_s 0 pwl(0 0 100n {vdd/2})
+Vvcm vcm_s 0 dc {vdd/2} pwl(0 0 100n {vdd/2})
 Rvcm vcm_s vcm 500
 Cvcm vcm 0 10p
 

@@ -1,0 +1,133 @@
+* Doolga input-referred noise estimate at code 255
+
+* The stages run with their phases held as DC gate levels, one phase at a
+* time, so each op-amp is in its real network with its real switches.
+.param clkhigh=1
+.param p1={vddd*clkhigh} p2={vddd*(1-clkhigh)}
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vpd pd 0 0
+Vpre pre 0 0
+Vvcm vcm_s 0 {vdd/2}
+Rvcm vcm_s vcm 500
+Cvcm vcm 0 10p
+Vsp src_p 0 dc {vdd/2} ac 1
+Vsn src_n 0 {vdd/2}
+Rsp src_p inp 1k
+Rsn src_n inn 1k
+
+* phases and code 255
+Vp1 ph1 0 {p1}
+Vp1b ph1b 0 {p2}
+Vp2 ph2 0 {p2}
+Vp2b ph2b 0 {p1}
+Vcode hi 0 {vddd}
+
+* signal path as in doolga_core
+xbias vdda 0 pd vbp vbpc vbn vbnc vcmi bias
+xcs vdda vddd 0 inp inn vcm vcmi csp csn cop con hi hi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b coarse_stage
+xopc vdda 0 csn csp cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b opamp_coarse
+xfa vdda vddd 0 cop con outp outn vcm vcmi fsp fsn hi hi hi hi hi hi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b fine_array
+xopf vdda 0 fsn fsp outp outn vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b opamp_fine
+
+* next stage in p1
+xsw_pn outp ph1 adc_p 0 sg13_lv_nmos w=4u l=0.13u
+xsw_pp outp ph1b adc_p vdda sg13_lv_pmos w=8u l=0.13u
+xsw_nn outn ph1 adc_n 0 sg13_lv_nmos w=4u l=0.13u
+xsw_np outn ph1b adc_n vdda sg13_lv_pmos w=8u l=0.13u
+xrs_pn adc_p ph2 vcm 0 sg13_lv_nmos w=2u l=0.13u
+xrs_pp adc_p ph2b vcm vdda sg13_lv_pmos w=4u l=0.13u
+xrs_nn adc_n ph2 vcm 0 sg13_lv_nmos w=2u l=0.13u
+xrs_np adc_n ph2b vcm vdda sg13_lv_pmos w=4u l=0.13u
+xcadc_p adc_p 0 cap_cmim w=25.7u l=25.7u
+xcadc_n adc_n 0 cap_cmim w=25.7u l=25.7u
+
+* DC servos for the nodes that only charge sets in the clocked circuit
+* Each drives its node through a 1 TH choke, so it fixes the operating
+* point and is open above a few hertz. Chokes make no noise.
+Ecsp csp_set 0 vol='v(vcmi) + (v(cop)-v(con))/2'
+Ecsn csn_set 0 vol='v(vcmi) - (v(cop)-v(con))/2'
+Lcsp csp_set csp 1e12
+Lcsn csn_set csn 1e12
+Efsp fsp_set 0 vol='v(vcmi) + (v(outp)-v(outn))/2'
+Efsn fsn_set 0 vol='v(vcmi) - (v(outp)-v(outn))/2'
+Lfsp fsp_set fsp 1e12
+Lfsn fsn_set fsn 1e12
+Ecmc cmc_set 0 vol='v(vbn) + (v(cop)+v(con))/2 - v(vcm)'
+Lcmc cmc_set xopc.cmfb 1e12
+Ecmf cmf_set 0 vol='v(vbn) + (v(outp)+v(outn))/2 - v(vcm)'
+Lcmf cmf_set xopf.cmfb 1e12
+Lspare vcm xcs.spare_p 1e12
+Ltwo vcm xcs.two_p 1e12
+Lfour vcm xcs.four_p 1e12
+
+* latch states for code 255, which a closed latch can't take from DC alone
+Lcode7 vddd xcs.code7 1e12
+Lcode6 vddd xcs.code6 1e12
+Lcode0 vddd xfa.code0 1e12
+Lcode1 vddd xfa.code1 1e12
+Lcode2 vddd xfa.code2 1e12
+Lcode3 vddd xfa.code3 1e12
+Lcode4 vddd xfa.code4 1e12
+Lcode5 vddd xfa.code5 1e12
+.nodeset v(xbias.ng)=0.3 v(xbias.pg)=0.75
+
+.control
+set num_threads=1
+
+* p2: coarse hold at c = 3, output sampled by the fine array
+alterparam clkhigh=0
+reset
+op
+let code_p2 = (v(xcs.code7) gt 0.5*v(vddd)) + (v(xcs.code6) gt 0.5*v(vddd)) + (v(xfa.code0) gt 0.5*v(vddd))
+print code_p2 v(cop) v(con) v(csp) v(xopc.cmfb)
+set code_p2 = "$&code_p2"
+noise v(cop,con) vsp dec 10 1k 10g
+set coarse_hold = "$&onoise_total"
+
+* p1: fine hold at f = 63, output sampled by the next stage
+alterparam clkhigh=1
+reset
+op
+let code_p1 = (v(xcs.code7) gt 0.5*v(vddd)) + (v(xfa.code0) gt 0.5*v(vddd)) + (v(xfa.code5) gt 0.5*v(vddd))
+print code_p1 v(outp) v(outn) v(fsp) v(xopf.cmfb)
+set code_p1 = "$&code_p1"
+noise v(outp,outn) vsp dec 10 1k 10g
+set fine_hold = "$&onoise_total"
+
+* sampled kT/C of both input capacitor sets, typical unit values
+setplot const
+let coarse_hold = $coarse_hold
+let fine_hold = $fine_hold
+let boltzmann = 1.380649e-23
+let kelvin = 273.15 + 85
+let coarse_gain = 8
+let fine_gain = 255/129
+let cs_coarse = 8 * 250e-15
+let cs_fine = 255 * 6.32e-15
+let ktc_coarse = sqrt(2 * boltzmann * kelvin / cs_coarse)
+let ktc_fine = sqrt(2 * boltzmann * kelvin / cs_fine)
+
+* refer every term to the input in uV
+let in_ktc_coarse = ktc_coarse * 1e6
+let in_ktc_fine = ktc_fine / coarse_gain * 1e6
+let in_coarse_hold = coarse_hold / coarse_gain * 1e6
+let in_fine_hold = fine_hold / (coarse_gain * fine_gain) * 1e6
+let total = sqrt(in_ktc_coarse^2 + in_ktc_fine^2 + in_coarse_hold^2 + in_fine_hold^2)
+if $code_p2 ne 3
+  echo "noise: coarse latch did not hold code 3 in p2"
+  let total = 1e9
+end
+if $code_p1 ne 3
+  echo "noise: fine latch did not hold code 63 in p1"
+  let total = 1e9
+end
+echo "ktc_coarse_uv = $&in_ktc_coarse"
+echo "ktc_fine_uv = $&in_ktc_fine"
+echo "coarse_hold_uv = $&in_coarse_hold"
+echo "fine_hold_uv = $&in_fine_hold"
+echo "vin_rms_uv = $&total"
+.endc
+
+.end
