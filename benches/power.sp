@@ -15,15 +15,14 @@ Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 
 .control
 set num_threads=1
-save i(vdda) i(vddd)
+save i(vdda) i(vddd) v(vdda) v(vddd)
 tran 0.2n 3.5u 0 1n uic
 * average over two whole periods after the preset
-meas tran ia avg i(vdda) from=2.5u to=3.5u
-meas tran id avg i(vddd) from=2.5u to=3.5u
-let p_a = -ia * vdd * 1e6
-let p_d = -id * vddd * 1e6
-let p_active = p_a + p_d
-print p_a p_d
+let power_a = -i(vdda) * v(vdda) * 1e6
+let power_d = -i(vddd) * v(vddd) * 1e6
+meas tran p_analog_uw avg power_a from=2.5u to=3.5u
+meas tran p_digital_uw avg power_d from=2.5u to=3.5u
+let p_active = p_analog_uw + p_digital_uw
 echo "p_active_uw = $&p_active"
 .endc
 

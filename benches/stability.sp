@@ -1,10 +1,6 @@
 Doolga op-amp loop stability
 
-* Loop gains by Tian's method. The differential loops are probed on the real blocks,
-* at the summing nodes in each op-amp's hold phase and at the largest feedback factor
-* (coarse c = 0, fine f = 0). The common-mode loops are probed inside copies of the
-* op-amp cores, between the CMFB sense capacitors and the sink gates, in both phases.
-
+* probe and phase selectors
 .param p1=0 dmv=0 dmi=0 cmv=0 cmi=0 fdmv=0 fdmi=0 fcmv=0 fcmi=0
 .param p2={1-p1}
 
@@ -24,47 +20,53 @@ VP2 ph2 0 {vddd*p2}
 VP2B ph2b 0 {vddd*p1}
 
 * transmission gate
-* Mid-rail at ss_cold and 1.08 V, a 2 um NMOS and 4 um PMOS pair is about 23 kOhm, so the
-* bottom-plate switches are sized for about 2 kOhm there, as the stages must be to settle.
-.subckt stability_switch a b on onb vdda vss wn=2u
-XMN a on b vss sg13_lv_nmos w={wn} l=0.13u ng=1
-XMP a onb b vdda sg13_lv_pmos w={2*wn} l=0.13u ng=1
+* Switch sizes follow coarse_stage and fine_array, because the channel and junction
+* capacitance of those switches loads the op-amp outputs.
+.subckt stability_switch a b on onb vdda vss wn=2u fingers=1
+XMN a on b vss sg13_lv_nmos w={wn} l=0.13u ng={fingers}
+XMP a onb b vdda sg13_lv_pmos w={2*wn} l=0.13u ng={fingers}
 .ends stability_switch
 
-* coarse stage at c = 0: every unit flips to its own output in p2
+* coarse stage at c = 0, every unit flips
 .subckt stability_coarse sp sn outp outn inp inn vcmi vcm p1 p1b p2 p2b vdda vss
-XCUP sp bp cap_cmim w=12.9u l=12.9u m=8
-XCUN sn bn cap_cmim w=12.9u l=12.9u m=8
-XS1 bp outp p2 p2b vdda vss stability_switch wn=20u
-XS2 bn outn p2 p2b vdda vss stability_switch wn=20u
-XS3 bp inp p1 p1b vdda vss stability_switch wn=20u
-XS4 bn inn p1 p1b vdda vss stability_switch wn=20u
-XS5 sp vcmi p1 p1b vdda vss stability_switch wn=4u
-XS6 sn vcmi p1 p1b vdda vss stability_switch wn=4u
+XCUP sp bp cap_cmim w=12.9u l=12.9u m=8  $ 8 units of 250 fF
+XCUN sn bn cap_cmim w=12.9u l=12.9u m=8  $ 8 units of 250 fF
+XS1 bp outp p2 p2b vdda vss stability_switch wn=48u  $ as in the stage
+XS2 bn outn p2 p2b vdda vss stability_switch wn=48u  $ as in the stage
+XS3 bp inp p1 p1b vdda vss stability_switch wn=16u  $ as in the stage
+XS4 bn inn p1 p1b vdda vss stability_switch wn=16u  $ as in the stage
+XS5 sp vcmi p1 p1b vdda vss stability_switch wn=6u  $ as in the stage
+XS6 sn vcmi p1 p1b vdda vss stability_switch wn=6u  $ as in the stage
 XPS1 sp vss cparasitic c=50f
 XPS2 sn vss cparasitic c=50f
 XPO1 outp vss cparasitic c=30f
 XPO2 outn vss cparasitic c=30f
 .ends stability_coarse
 
-* fine stage at f = 0: Ca on its own output in p1, Cx on VCM, ADC load in p1
+* fine stage at f = 0, every Cx bit held on VCM
 .subckt stability_fine sp sn outp outn vip vin vcmi vcm p1 p1b p2 p2b vdda vss
-XCAP sp ap cap_cmim w=2u l=2u m=192
-XCAN sn an cap_cmim w=2u l=2u m=192
-XCXP sp vcm cap_cmim w=2u l=2u m=63
-XCXN sn vcm cap_cmim w=2u l=2u m=63
-XS1 ap outp p1 p1b vdda vss stability_switch wn=10u
-XS2 an outn p1 p1b vdda vss stability_switch wn=10u
-XS3 ap vip p2 p2b vdda vss stability_switch wn=10u
-XS4 an vin p2 p2b vdda vss stability_switch wn=10u
-XS5 sp vcmi p2 p2b vdda vss stability_switch wn=4u
-XS6 sn vcmi p2 p2b vdda vss stability_switch wn=4u
-XS7 adp outp p1 p1b vdda vss stability_switch wn=10u
-XS8 adn outn p1 p1b vdda vss stability_switch wn=10u
-XS9 adp vcm p2 p2b vdda vss stability_switch wn=10u
-XS10 adn vcm p2 p2b vdda vss stability_switch wn=10u
-XCLP adp vss cap_cmim w=25.8u l=25.8u
-XCLN adn vss cap_cmim w=25.8u l=25.8u
+XCAP sp ap cap_cmim w=2u l=2u m=192  $ Ca, 192 units of 6.3 fF
+XCAN sn an cap_cmim w=2u l=2u m=192  $ Ca, 192 units of 6.3 fF
+XCXP sp xp cap_cmim w=2u l=2u m=63  $ Cx, 63 units
+XCXN sn xn cap_cmim w=2u l=2u m=63  $ Cx, 63 units
+XS1 ap outp p1 p1b vdda vss stability_switch wn=57.6u fingers=96  $ as in the stage
+XS2 an outn p1 p1b vdda vss stability_switch wn=57.6u fingers=96  $ as in the stage
+XS3 ap vip p2 p2b vdda vss stability_switch wn=57.6u fingers=96  $ as in the stage
+XS4 an vin p2 p2b vdda vss stability_switch wn=57.6u fingers=96  $ as in the stage
+XS5 sp vcmi p2 p2b vdda vss stability_switch wn=1u  $ as in the stage
+XS6 sn vcmi p2 p2b vdda vss stability_switch wn=1u  $ as in the stage
+XS7 adp outp p1 p1b vdda vss stability_switch wn=4u  $ as in the bench harness
+XS8 adn outn p1 p1b vdda vss stability_switch wn=4u  $ as in the bench harness
+XS9 adp vcm p2 p2b vdda vss stability_switch wn=4u  $ as in the bench harness
+XS10 adn vcm p2 p2b vdda vss stability_switch wn=4u  $ as in the bench harness
+XS11 xp vcm vdda vss vdda vss stability_switch wn=18.9u fingers=32  $ held closed
+XS12 xn vcm vdda vss vdda vss stability_switch wn=18.9u fingers=32  $ held closed
+XS13 xp outn vss vdda vdda vss stability_switch wn=18.9u fingers=32  $ held open, its junctions load the output
+XS14 xn outp vss vdda vdda vss stability_switch wn=18.9u fingers=32  $ held open, its junctions load the output
+XS15 xp vip vss vdda vdda vss stability_switch wn=18.9u fingers=32  $ held open, its junctions load the output
+XS16 xn vin vss vdda vdda vss stability_switch wn=18.9u fingers=32  $ held open, its junctions load the output
+XCLP adp vss cap_cmim w=25.8u l=25.8u  $ 1 pF ADC load
+XCLN adn vss cap_cmim w=25.8u l=25.8u  $ 1 pF ADC load
 XPS1 sp vss cparasitic c=60f
 XPS2 sn vss cparasitic c=60f
 XPO1 outp vss cparasitic c=30f
@@ -84,6 +86,7 @@ IDCN 0 csn dc 0 ac {-dmi}
 Xcoarse vdda 0 camp camn cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b opamp_coarse
 
 * coarse op-amp core, common-mode probe at the CMFB node
+* The core copy has the CMFB loop open between its sense capacitors and sink gates.
 XNC2 ksp ksn kop kon cinp cinn vcmi vcm ph1 ph1b ph2 ph2b vdda 0 stability_coarse
 Xkcore vdda 0 ksn ksp kop kon vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b kcms kcmc opamp_coarse_core
 VCC kcms kcmc dc 0 ac {cmv}
@@ -103,8 +106,9 @@ Xgcore vdda 0 gsn gsp gop gon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b gcms g
 VGC gcms gcmc dc 0 ac {fcmv}
 IGC 0 gcms dc 0 ac {fcmi}
 
-* DC servos: they set the charge that the switched circuit would leave on floating
-* nodes, and the 1 TH chokes open them above a few hertz
+* DC servos
+* Ideal servos set the charge that the switched circuit would leave on the floating
+* summing and CMFB nodes. The 1 TH chokes open them above a few hertz.
 ECSP csd 0 vol='v(vcmi) + (v(cop)-v(con))/2'
 ECSN cnd 0 vol='v(vcmi) - (v(cop)-v(con))/2'
 LCSP csd csp 1e12
@@ -130,18 +134,22 @@ LGSN gnn gsn 1e12
 EGCM gcd 0 vol='v(vbn) + (v(gop)+v(gon))/2 - v(vcm)'
 LGCM gcd gcms 1e12
 
+* start the operating point near the running state
 .nodeset v(xbias.ng)=0.3 v(xbias.pg)=0.75
+.nodeset v(vbn)=0.28 v(vbnc)=0.18 v(vbp)={vdd-0.45} v(vbpc)={vdd-0.17} v(vcmi)={vdd/2-0.1}
+.nodeset v(cop)={vdd/2} v(con)={vdd/2} v(kop)={vdd/2} v(kon)={vdd/2} v(fop)={vdd/2} v(fon)={vdd/2} v(gop)={vdd/2} v(gon)={vdd/2}
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 
-* p2: coarse hold, fine sampling
+* set p2, coarse hold and fine sampling
 alterparam p1=0
 reset
 op
 let headroom = v(vdda) - v(xcoarse.xcore.tail)
 set tail_headroom_coarse_v = "$&headroom"
+* inject voltage, then current, at the coarse summing nodes
 alterparam dmv=1
 reset
 ac dec 40 10 10g
@@ -149,6 +157,8 @@ alterparam dmv=0
 alterparam dmi=1
 reset
 ac dec 40 10 10g
+
+* combine the two injections by Tian's method
 let t = -1/(1-1/(2*(ac1.i(vdcp)*ac2.v(csp)-ac1.v(csp)*ac2.i(vdcp))+ac1.v(csp)+ac2.i(vdcp)))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
@@ -162,6 +172,7 @@ set a0_coarse_db = "$&a0"
 set pm_coarse_deg = "$&pm"
 set ugf_coarse_mhz = "$&ugf"
 
+* probe the coarse common-mode loop
 alterparam dmi=0
 alterparam cmv=1
 reset
@@ -177,6 +188,7 @@ meas ac ph_cm_coarse_hold find tph when tmag=1 fall=1 > /dev/null
 let pm = 180 + ph_cm_coarse_hold
 set pm_cm_coarse_hold_deg = "$&pm"
 
+* probe the fine common-mode loop
 alterparam cmi=0
 alterparam fcmv=1
 reset
@@ -192,13 +204,15 @@ meas ac ph_cm_fine_samp find tph when tmag=1 fall=1 > /dev/null
 let pm = 180 + ph_cm_fine_samp
 set pm_cm_fine_samp_deg = "$&pm"
 
-* p1: coarse sampling, fine hold
+* set p1, coarse sampling and fine hold
 alterparam fcmi=0
 alterparam p1=1
 reset
 op
 let headroom = v(vdda) - v(xfine.xcore.tail)
 set tail_headroom_fine_v = "$&headroom"
+
+* probe the fine differential loop
 alterparam fdmv=1
 reset
 ac dec 40 10 10g
@@ -219,6 +233,7 @@ set a0_fine_db = "$&a0"
 set pm_fine_deg = "$&pm"
 set ugf_fine_mhz = "$&ugf"
 
+* probe the fine common-mode loop
 alterparam fdmi=0
 alterparam fcmv=1
 reset
@@ -234,6 +249,7 @@ meas ac ph_cm_fine_hold find tph when tmag=1 fall=1 > /dev/null
 let pm = 180 + ph_cm_fine_hold
 set pm_cm_fine_hold_deg = "$&pm"
 
+* probe the coarse common-mode loop
 alterparam fcmi=0
 alterparam cmv=1
 reset
@@ -249,7 +265,7 @@ meas ac ph_cm_coarse_samp find tph when tmag=1 fall=1 > /dev/null
 let pm = 180 + ph_cm_coarse_samp
 set pm_cm_coarse_samp_deg = "$&pm"
 
-* report, the common-mode figure is the lower of the two phases
+* keep the lower common-mode margin of the two phases
 set pm_cm_coarse_deg = $pm_cm_coarse_hold_deg
 if $pm_cm_coarse_samp_deg < $pm_cm_coarse_hold_deg
   set pm_cm_coarse_deg = $pm_cm_coarse_samp_deg
@@ -258,6 +274,7 @@ set pm_cm_fine_deg = $pm_cm_fine_hold_deg
 if $pm_cm_fine_samp_deg < $pm_cm_fine_hold_deg
   set pm_cm_fine_deg = $pm_cm_fine_samp_deg
 end
+* report, tail headroom is the VSD of the tail PMOS
 echo "pm_coarse_deg = $pm_coarse_deg"
 echo "pm_fine_deg = $pm_fine_deg"
 echo "pm_cm_coarse_deg = $pm_cm_coarse_deg"

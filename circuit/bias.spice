@@ -5,9 +5,9 @@
 * beta multiplier core
 * XMB opens the core in power-down. Without it XMN2, with its gate clamped to 0 V, leaks
 * 1 uA at ff_hot from the clamped pg node.
-XMP1 ng pg VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 m=8  $ gm/ID 14 at 10 uA (table), long mirror
+XMP1 ng pg VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 m=8  $ gm/ID 14 at 10 uA (doc/gmid), long mirror
 XMP2 pg pg VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 m=8  $ as XMP1
-XMN1 ng ng VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4  $ gm/ID 17 at 10 uA (table)
+XMN1 ng ng VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4  $ gm/ID 17 at 10 uA (doc/gmid)
 XMN2 pg ng nr VSS sg13_lv_nmos w=4u l=2u ng=1 m=32  $ K = 8, weak inversion
 XRB nr nb VSS rppd w=1u l=36u  $ 9.4 kOhm sets Iref to 10 uA
 XMB nb pdb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1  $ about 100 Ohm on
@@ -23,13 +23,13 @@ XMPB1 gr pg VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 m=2  $ a quarter of Iref, 2.5 
 XMPB2 VBN pg VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 m=2  $ as XMPB1
 
 * NMOS cascode reference
-XMD gr gr VBNC VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ gm/ID 18 (table), as XMC
+XMD gr gr VBNC VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ gm/ID 18 (doc/gmid), as XMC
 XRC VBNC VSS VSS rppd w=0.5u l=138u  $ 72 kOhm, VBNC 0.18 V at 2.5 uA
 XCC VBNC VSS cap_cmim w=10u l=10u  $ 150 fF against booster kickback
 
 * NMOS sink replica
 XMC VBN gr dr VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ holds dr at VBNC
-XMR dr VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ sink unit, gm/ID 23 (table)
+XMR dr VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ sink unit, gm/ID 23 (doc/gmid)
 
 * PMOS cascode reference
 XRP VDDA VBPC VSS rppd w=0.5u l=131u  $ 68 kOhm, 0.17 V at 2.5 uA
@@ -39,7 +39,7 @@ XMC2 pc gr d2 VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ as XMC
 XMR2 d2 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ sink unit
 
 * PMOS source replica
-XMPR dp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1  $ source unit, gm/ID 14 (table)
+XMPR dp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1  $ source unit, gm/ID 14 (doc/gmid)
 XMPC VBP pc dp VDDA sg13_lv_pmos w=5u l=1u ng=1  $ holds dp at VBPC
 XMC1 VBP gr d1 VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ as XMC
 XMR1 d1 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ sink unit

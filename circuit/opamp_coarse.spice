@@ -5,7 +5,7 @@
 * VSD to drive the cascode gate at ss_hot.
 .subckt opamp_coarse_boostn VDDA VSS INM REF OUT VBP
 XMT bt VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1  $ one source unit, 2.8 uA
-XM1 bd REF bt VDDA sg13_lv_pmos w=4u l=2u ng=1  $ gm/ID 13 (table), long for gain
+XM1 bd REF bt VDDA sg13_lv_pmos w=4u l=2u ng=1  $ gm/ID 13 (doc/gmid), long for gain
 XM2 OUT INM bt VDDA sg13_lv_pmos w=4u l=2u ng=1  $ as XM1
 XM3 bd bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1  $ long for output resistance
 XM4 OUT bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1  $ as XM3
@@ -16,7 +16,7 @@ XM4 OUT bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1  $ as XM3
 XMT bt VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1  $ half a sink unit, 2 uA
 XM1 da INM bt VSS sg13_lv_nmos w=1u l=1u ng=1  $ narrow, keeps bt below da
 XM2 db REF bt VSS sg13_lv_nmos w=1u l=1u ng=1  $ as XM1
-XM3 da da VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ gm/ID 18 (table), low VSG
+XM3 da da VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ gm/ID 18 (doc/gmid), low VSG
 XM4 dc da VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
 XM5 db db VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
 XM6 OUT db VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
@@ -30,20 +30,20 @@ XM8 OUT dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ as XM7
 .subckt opamp_coarse_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC
 
 * input pair and tail
-XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=44  $ 44 source units, 119 uA
-XM1 xn INP tail tail sg13_lv_pmos w=110u l=0.15u ng=22  $ gm/ID 22 at 0.54 uA/um (table), gm 1.38 mS
+XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=47  $ 47 source units, 127 uA
+XM1 xn INP tail tail sg13_lv_pmos w=110u l=0.15u ng=22  $ gm/ID 23 at 0.58 uA/um (doc/gmid), gm 1.45 mS
 XM2 xp INN tail tail sg13_lv_pmos w=110u l=0.15u ng=22  $ as XM1
 
 * folding sinks
 * Only a quarter of each sink follows the CMFB node. This keeps the common-mode loop
 * gain low enough for the sampling phase, where the shorted outputs carry no load.
-XMSP xp VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=27  $ 27 sink units, gm/ID 23 (table)
-XMSN xn VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=27  $ as XMSP
+XMSP xp VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=29  $ 29 sink units, gm/ID 23 (doc/gmid)
+XMSN xn VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=29  $ as XMSP
 XMFP xp CMC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=9  $ 9 sink units under CMFB
 XMFN xn CMC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=9  $ as XMFP
 
 * boosted NMOS cascodes
-XMCP OUTP gp xp VSS sg13_lv_nmos w=30u l=0.5u ng=3  $ gm/ID 20 at 37 uA (table)
+XMCP OUTP gp xp VSS sg13_lv_nmos w=30u l=0.5u ng=3  $ gm/ID 20 at 37 uA (doc/gmid)
 XMCN OUTN gn xn VSS sg13_lv_nmos w=30u l=0.5u ng=3  $ as XMCP
 XBP VDDA VSS xp VBNC gp VBP opamp_coarse_boostn
 XBN VDDA VSS xn VBNC gn VBP opamp_coarse_boostn
@@ -51,7 +51,7 @@ XBN VDDA VSS xn VBNC gn VBP opamp_coarse_boostn
 * PMOS sources and boosted cascodes
 XMTP yp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ 14 source units, 37 uA
 XMTN yn VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ as XMTP
-XMKP OUTP hp yp VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ gm/ID 18 (table)
+XMKP OUTP hp yp VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ gm/ID 18 (doc/gmid)
 XMKN OUTN hn yn VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ as XMKP
 XQP VDDA VSS yp VBPC hp VBN opamp_coarse_boostp
 XQN VDDA VSS yn VBPC hn VBN opamp_coarse_boostp

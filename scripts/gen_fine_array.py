@@ -2,6 +2,7 @@
 """Fine array netlist generator."""
 
 import argparse
+import math
 import pathlib
 import sys
 
@@ -37,7 +38,11 @@ def width(value, least=MIN_WN):
 
 def fingers(text):
     """Fingers of at most 2 um for a width written by width()."""
-    return max(1, -int(-float(text[:-1]) // 2))
+    return max(1, math.ceil(float(text[:-1]) / 2))
+
+
+def count_units(units):
+    return f"{units} unit" if units == 1 else f"{units} units"
 
 
 def nmos(name, d, g, s, b, w, ng=None):
@@ -54,7 +59,7 @@ def switch_cell(units):
     wp = f"{SWITCH_WP * units:g}u"
     return [
         f".subckt fine_switch_{units} A B ON ONB VDDA VSS",
-        f"* {units} x 0.3u/0.6u, worst RC 1.8 ns with its {units} units at ss_cold",
+        f"* {units} x 0.3u/0.6u, worst RC 1.8 ns with its {count_units(units)} at ss_cold",
         nmos("XN", "A", "ON", "B", "VSS", wn, count),
         pmos("XP", "A", "ONB", "B", "VDDA", wp, count),
         f".ends fine_switch_{units}",
@@ -71,7 +76,7 @@ def gate_cell(units):
     last_p = width(2 * DRIVE_LAST * units, 2 * MIN_WN)
     return [
         f".subckt fine_gate_{units} SEL PHASE ON ONB VDDD VSS",
-        f"* fanout at most 8 into the switch gates of {units} units on each side",
+        f"* fanout at most 8 into the switch gates of {count_units(units)} on each side",
         nmos("XNA", "nand", "SEL", "mid", "VSS", nand),
         nmos("XNB", "mid", "PHASE", "VSS", "VSS", nand),
         pmos("XPA", "nand", "SEL", "VDDD", "VDDD", nand),
@@ -93,7 +98,7 @@ def select_cell(units):
     last_p = width(2 * SELECT_LAST * units, 2 * MIN_WN)
     return [
         f".subckt fine_select_{units} IN SEL SELB VDDD VSS",
-        f"* fanout at most 8 into the VCM switch gates of {units} units on each side",
+        f"* fanout at most 8 into the VCM switch gates of {count_units(units)} on each side",
         nmos("XN1", "SELB", "IN", "VSS", "VSS", first_n),
         pmos("XP1", "SELB", "IN", "VDDD", "VDDD", first_p),
         nmos("XN2", "SEL", "SELB", "VSS", "VSS", last_n),
@@ -194,8 +199,7 @@ def array_cell():
     lines.append("")
     for bit, units in enumerate(BITS):
         for side in "PN":
-            plural = "unit" if units == 1 else "units"
-            lines.append(f"* bit {bit}, {units} {plural}, {side} side")
+            lines.append(f"* bit {bit}, {count_units(units)}, {side} side")
             lines += side_block(side, str(bit), units, f"SEL{bit}", f"SEL{bit}_B")
             lines.append("")
 

@@ -29,6 +29,7 @@ def small_signal(vgs, current, current_high, current_low, delta_vds, cgg):
     current is the drain current at the nominal |VDS|, current_high and
     current_low at |VDS| +- delta_vds / 2, cgg the total gate capacitance.
     """
+    # Check the sweep
     arrays = [np.asarray(a, dtype=float) for a in (vgs, current, current_high, current_low, cgg)]
     vgs, current, current_high, current_low, cgg = arrays
     if vgs.ndim != 1 or vgs.size < 3:
@@ -44,6 +45,7 @@ def small_signal(vgs, current, current_high, current_low, delta_vds, cgg):
     if not delta_vds > 0:
         raise ValueError("delta_vds must be positive")
 
+    # Differentiate in VGS and VDS
     gm = np.gradient(current, vgs)
     gds = (current_high - current_low) / delta_vds
     gm_id = gm / current
@@ -105,6 +107,7 @@ def spiceinit(pdk_root):
 
 
 def characterize(device, length_um, pdk_root, workdir):
+    # Write the deck and the OSDI loader
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(pdk_root))
     with open(os.path.join(workdir, "sweep.sp"), "w") as handle:
@@ -113,12 +116,14 @@ def characterize(device, length_um, pdk_root, workdir):
         path = os.path.join(workdir, name)
         if os.path.exists(path):
             os.remove(path)
+    # Run ngspice
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir,
                             capture_output=True, text=True)
     if result.returncode != 0 or "error" in result.stdout.lower():
         sys.stderr.write(result.stdout + result.stderr)
         raise RuntimeError(f"ngspice failed for {device} l={length_um}u")
 
+    # Read the three sweeps
     vgs, current, cgg, cgsol, cgdol, vth = read_sweep(os.path.join(workdir, "mid.txt"), 6)
     _, current_high = read_sweep(os.path.join(workdir, "high.txt"), 2)
     _, current_low = read_sweep(os.path.join(workdir, "low.txt"), 2)
@@ -129,6 +134,7 @@ def characterize(device, length_um, pdk_root, workdir):
     gm_id, gds_id, ft = small_signal(vgs[keep], current[keep], current_high[keep],
                                      current_low[keep], DELTA_VDS,
                                      (cgg + cgsol + cgdol)[keep])
+    # Keep every fourth point
     rows = []
     for i, index in enumerate(np.flatnonzero(keep)):
         if index % ROW_STRIDE:

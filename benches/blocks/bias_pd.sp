@@ -1,10 +1,6 @@
 Doolga bias and op-amp power-down current
 
-* PD and PRE high, and the clock stopped with p1 high, as clkgen holds it in power-down.
-* The summing nodes sit on VCMI through closed switches. Each block has its own supply
-* source, and the currents are read from a transient once the clamps have settled.
-
-* supplies and references
+* one supply source for each block, PD and PRE high
 VBIAS vddb 0 {vdd}
 VCOARSE vddc 0 {vdd}
 VFINE vddf 0 {vdd}
@@ -17,7 +13,7 @@ RCM vcms vcm 500
 CCM vcm 0 10p
 Xbias vddb 0 pd vbp vbpc vbn vbnc vcmi bias
 
-* coarse op-amp sampling, fine op-amp holding
+* clock stopped with p1 high, summing nodes on VCMI
 Xcoarse vddc 0 vcmi vcmi cop con vcm vbp vbpc vbn vbnc pre hi lo lo hi opamp_coarse
 Xfine vddf 0 vcmi vcmi fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo opamp_fine
 
@@ -25,14 +21,18 @@ Xfine vddf 0 vcmi vcmi fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo opamp_fine
 set num_threads=1
 option method=gear reltol=1e-4
 tran 10n 20u
+
+* average once the clamps have settled
 meas tran ib avg i(vbias) from=15u to=20u > /dev/null
 meas tran ic avg i(vcoarse) from=15u to=20u > /dev/null
 meas tran if avg i(vfine) from=15u to=20u > /dev/null
+meas tran im avg i(vcms) from=15u to=20u > /dev/null
 let i_pd_bias_ua = -ib*1e6
 let i_pd_coarse_ua = -ic*1e6
 let i_pd_fine_ua = -if*1e6
 let i_pd_analog_ua = i_pd_bias_ua + i_pd_coarse_ua + i_pd_fine_ua
-print i_pd_bias_ua i_pd_coarse_ua i_pd_fine_ua i_pd_analog_ua
+let i_pd_vcm_ua = -im*1e6
+print i_pd_bias_ua i_pd_coarse_ua i_pd_fine_ua i_pd_analog_ua i_pd_vcm_ua
 .endc
 
 .end

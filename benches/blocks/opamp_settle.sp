@@ -1,10 +1,6 @@
 Doolga op-amp settling time constants at code 255
 
-* Differential loop gain by Tian's method at the smallest feedback factors (coarse
-* c = 3, fine f = 63), each op-amp in its own hold phase with its real load. The
-* closed-loop time constant is taken as 1/(2 pi f_c), which holds for a phase margin
-* near 90 degrees; the phase margin is printed beside it.
-
+* probe and phase selectors
 .param p1=0 dmv=0 dmi=0 fdmv=0 fdmi=0
 .param p2={1-p1}
 
@@ -23,55 +19,57 @@ VP1B ph1b 0 {vddd*p2}
 VP2 ph2 0 {vddd*p2}
 VP2B ph2b 0 {vddd*p1}
 
-* transmission gate, sized as in the stability bench
-.subckt settle_switch a b on onb vdda vss wn=2u
-XMN a on b vss sg13_lv_nmos w={wn} l=0.13u ng=1
-XMP a onb b vdda sg13_lv_pmos w={2*wn} l=0.13u ng=1
+* transmission gate, sized as in coarse_stage and fine_array
+.subckt settle_switch a b on onb vdda vss wn=2u fingers=1
+XMN a on b vss sg13_lv_nmos w={wn} l=0.13u ng={fingers}
+XMP a onb b vdda sg13_lv_pmos w={2*wn} l=0.13u ng={fingers}
 .ends settle_switch
 
-* coarse stage at c = 3: one unit flips to its own output, seven are shorted P to N
+* coarse stage at c = 3, one unit flips and seven are shorted
 .subckt settle_coarse sp sn outp outn inp inn vcmi p1 p1b p2 p2b vdda vss
-XCAP sp ap cap_cmim w=12.9u l=12.9u
-XCAN sn an cap_cmim w=12.9u l=12.9u
-XCBP sp bp cap_cmim w=12.9u l=12.9u m=7
-XCBN sn bn cap_cmim w=12.9u l=12.9u m=7
-XS1 ap outp p2 p2b vdda vss settle_switch wn=20u
-XS2 an outn p2 p2b vdda vss settle_switch wn=20u
-XS3 bp bn p2 p2b vdda vss settle_switch wn=20u
-XS4 ap inp p1 p1b vdda vss settle_switch wn=20u
-XS5 an inn p1 p1b vdda vss settle_switch wn=20u
-XS6 bp inp p1 p1b vdda vss settle_switch wn=20u
-XS7 bn inn p1 p1b vdda vss settle_switch wn=20u
-XS8 sp vcmi p1 p1b vdda vss settle_switch wn=4u
-XS9 sn vcmi p1 p1b vdda vss settle_switch wn=4u
+XCAP sp ap cap_cmim w=12.9u l=12.9u  $ one unit of 250 fF
+XCAN sn an cap_cmim w=12.9u l=12.9u  $ one unit of 250 fF
+XCBP sp bp cap_cmim w=12.9u l=12.9u m=7  $ seven units, shorted in p2
+XCBN sn bn cap_cmim w=12.9u l=12.9u m=7  $ seven units, shorted in p2
+XS1 ap outp p2 p2b vdda vss settle_switch wn=6u  $ as in the stage
+XS2 an outn p2 p2b vdda vss settle_switch wn=6u  $ as in the stage
+XS3 bp bn p2 p2b vdda vss settle_switch wn=28u  $ as in the stage
+XS10 bp outp vss vdda vdda vss settle_switch wn=42u  $ held open, its junctions load the output
+XS11 bn outn vss vdda vdda vss settle_switch wn=42u  $ held open, its junctions load the output
+XS4 ap inp p1 p1b vdda vss settle_switch wn=2u  $ as in the stage
+XS5 an inn p1 p1b vdda vss settle_switch wn=2u  $ as in the stage
+XS6 bp inp p1 p1b vdda vss settle_switch wn=14u  $ as in the stage
+XS7 bn inn p1 p1b vdda vss settle_switch wn=14u  $ as in the stage
+XS8 sp vcmi p1 p1b vdda vss settle_switch wn=6u  $ as in the stage
+XS9 sn vcmi p1 p1b vdda vss settle_switch wn=6u  $ as in the stage
 XPS1 sp vss cparasitic c=50f
 XPS2 sn vss cparasitic c=50f
 XPO1 outp vss cparasitic c=30f
 XPO2 outn vss cparasitic c=30f
 .ends settle_coarse
 
-* fine stage at f = 63: Ca on its own output and every Cx bit on the opposite one in p1
+* fine stage at f = 63, every Cx bit on the opposite output
 .subckt settle_fine sp sn outp outn vip vin vcmi vcm p1 p1b p2 p2b vdda vss
-XCAP sp ap cap_cmim w=2u l=2u m=192
-XCAN sn an cap_cmim w=2u l=2u m=192
-XCXP sp xp cap_cmim w=2u l=2u m=63
-XCXN sn xn cap_cmim w=2u l=2u m=63
-XS1 ap outp p1 p1b vdda vss settle_switch wn=10u
-XS2 an outn p1 p1b vdda vss settle_switch wn=10u
-XS3 xp outn p1 p1b vdda vss settle_switch wn=10u
-XS4 xn outp p1 p1b vdda vss settle_switch wn=10u
-XS5 ap vip p2 p2b vdda vss settle_switch wn=10u
-XS6 an vin p2 p2b vdda vss settle_switch wn=10u
-XS7 xp vip p2 p2b vdda vss settle_switch wn=10u
-XS8 xn vin p2 p2b vdda vss settle_switch wn=10u
-XS9 sp vcmi p2 p2b vdda vss settle_switch wn=4u
-XS10 sn vcmi p2 p2b vdda vss settle_switch wn=4u
-XS11 adp outp p1 p1b vdda vss settle_switch wn=10u
-XS12 adn outn p1 p1b vdda vss settle_switch wn=10u
-XS13 adp vcm p2 p2b vdda vss settle_switch wn=10u
-XS14 adn vcm p2 p2b vdda vss settle_switch wn=10u
-XCLP adp vss cap_cmim w=25.8u l=25.8u
-XCLN adn vss cap_cmim w=25.8u l=25.8u
+XCAP sp ap cap_cmim w=2u l=2u m=192  $ Ca, 192 units of 6.3 fF
+XCAN sn an cap_cmim w=2u l=2u m=192  $ Ca, 192 units of 6.3 fF
+XCXP sp xp cap_cmim w=2u l=2u m=63  $ Cx, 63 units
+XCXN sn xn cap_cmim w=2u l=2u m=63  $ Cx, 63 units
+XS1 ap outp p1 p1b vdda vss settle_switch wn=57.6u fingers=96  $ as in the stage
+XS2 an outn p1 p1b vdda vss settle_switch wn=57.6u fingers=96  $ as in the stage
+XS3 xp outn p1 p1b vdda vss settle_switch wn=18.9u fingers=32  $ as in the stage
+XS4 xn outp p1 p1b vdda vss settle_switch wn=18.9u fingers=32  $ as in the stage
+XS5 ap vip p2 p2b vdda vss settle_switch wn=57.6u fingers=96  $ as in the stage
+XS6 an vin p2 p2b vdda vss settle_switch wn=57.6u fingers=96  $ as in the stage
+XS7 xp vip p2 p2b vdda vss settle_switch wn=18.9u fingers=32  $ as in the stage
+XS8 xn vin p2 p2b vdda vss settle_switch wn=18.9u fingers=32  $ as in the stage
+XS9 sp vcmi p2 p2b vdda vss settle_switch wn=1u  $ as in the stage
+XS10 sn vcmi p2 p2b vdda vss settle_switch wn=1u  $ as in the stage
+XS11 adp outp p1 p1b vdda vss settle_switch wn=4u  $ as in the bench harness
+XS12 adn outn p1 p1b vdda vss settle_switch wn=4u  $ as in the bench harness
+XS13 adp vcm p2 p2b vdda vss settle_switch wn=4u  $ as in the bench harness
+XS14 adn vcm p2 p2b vdda vss settle_switch wn=4u  $ as in the bench harness
+XCLP adp vss cap_cmim w=25.8u l=25.8u  $ 1 pF ADC load
+XCLN adn vss cap_cmim w=25.8u l=25.8u  $ 1 pF ADC load
 XPS1 sp vss cparasitic c=60f
 XPS2 sn vss cparasitic c=60f
 XPO1 outp vss cparasitic c=30f
@@ -98,7 +96,7 @@ IDFP 0 fsp dc 0 ac {fdmi}
 IDFN 0 fsn dc 0 ac {-fdmi}
 Xfine vdda 0 famp famn fop fon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b opamp_fine
 
-* DC servos for the floating summing and CMFB nodes, open above a few hertz
+* DC servos for the floating nodes, open above a few hertz
 ECSP csd 0 vol='v(vcmi) + (v(cop)-v(con))/2'
 ECSN cnd 0 vol='v(vcmi) - (v(cop)-v(con))/2'
 LCSP csd csp 1e12
@@ -112,13 +110,16 @@ LFSN fnd fsn 1e12
 EFCM fcd 0 vol='v(vbn) + (v(fop)+v(fon))/2 - v(vcm)'
 LFCM fcd xfine.cmfb 1e12
 
+* start the operating point near the running state
 .nodeset v(xbias.ng)=0.3 v(xbias.pg)=0.75
+.nodeset v(vbn)=0.28 v(vbnc)=0.18 v(vbp)={vdd-0.45} v(vbpc)={vdd-0.17} v(vcmi)={vdd/2-0.1}
+.nodeset v(cop)={vdd/2} v(con)={vdd/2} v(fop)={vdd/2} v(fon)={vdd/2}
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 
-* coarse hold in p2
+* probe the coarse loop in p2
 alterparam p1=0
 alterparam dmv=1
 reset
@@ -132,12 +133,14 @@ let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac fc_coarse when tmag=1 fall=1 > /dev/null
 meas ac ph_coarse find tph when tmag=1 fall=1 > /dev/null
+* The time constant is taken as 1/(2 pi fc), which holds while the phase margin is
+* near 90 degrees, so the margin is printed beside it.
 let tau = 1e9/(2*pi*fc_coarse)
 let pm = 180 + ph_coarse
 set tau_coarse_ns = "$&tau"
 set pm_c3_deg = "$&pm"
 
-* fine hold in p1
+* probe the fine loop in p1
 alterparam dmi=0
 alterparam p1=1
 alterparam fdmv=1
@@ -157,6 +160,7 @@ let pm = 180 + ph_fine
 set tau_fine_ns = "$&tau"
 set pm_f63_deg = "$&pm"
 
+* report
 echo "tau_coarse_ns = $tau_coarse_ns"
 echo "tau_fine_ns = $tau_fine_ns"
 echo "pm_c3_deg = $pm_c3_deg"

@@ -1,0 +1,74 @@
+# Doolga design notes
+
+Each entry is a design failure met on the way, with its cause and the fix. Figures are from
+schematic simulation with the run named.
+
+## Whole-circuit decks
+
+### Transient operating point fails
+The first whole-circuit deck stopped in the operating point ("timestep too small", then
+"The operating point could not be simulated successfully"). The clocked core has no DC
+solution: summing nodes, CMFB nodes and latches hold charge that only the switching history
+sets, and the bias has a zero-current state. Every whole-circuit deck now starts from all nodes
+at zero (`uic`) with the supplies and VCM ramped up over 100 ns, as at power-on, and holds PRE
+for the first 2.5 periods. The bias starts and the CMFB is preset inside that time.
+
+### Noise deck without a DC operating point
+The noise estimate needs an operating point in each phase, which the whole core with its clock
+generator did not give (gmin and source stepping both failed). The noise deck now holds the
+phases as DC gate levels on the real stages and op-amps, without clkgen, and fixes each node
+that only charge defines (summing nodes, CMFB nodes, shorted coarse groups) with a DC servo
+through a 1 TH choke. A closed latch has two DC states and the solver picked the wrong one
+(code 0 in place of 3), so the latched code nodes are tied to their code 255 levels through
+chokes too. The deck prints the code it found in each phase and fails when it is not 255.
+
+### Comparisons in ngspice control lines
+`let x = (a > b)` in a `.control` block is read as an output redirect. The comparison is
+written `gt`.
+
+## Op-amps
+
+### Open-loop gain of 55 to 65 dB
+A plain folded cascode reached only 55 to 65 dB, because the intrinsic gain of sg13_lv_nmos
+near VDS = 0.2 V is 20 to 30 (gds/ID of 0.3 to 1.2 per volt, `doc/gmid`). Both op-amps now
+boost their NMOS and PMOS cascodes with small gain amplifiers. VBNC and VBPC are therefore the
+boosters' references (the fold nodes at 0.18 V, the PMOS source nodes at VDDA - 0.17 V at tt),
+not cascode gate voltages.
+
+### Output common mode 50 mV off
+Branch currents copied by NMOS mirrors at unequal VDS came out 13 to 23% high through DIBL.
+Every branch now takes its current from the VBN sink unit, cascoded to the VDS of the op-amp's
+own sinks, and the offset fell to about 5 mV.
+
+### Boosters in triode
+The NMOS booster's output device had 0.09 V of VSD, and the PMOS booster's NMOS pair had
+0.02 V of VDS. The first booster's input pair now has its body on VDDA, and the second uses a
+narrow NMOS pair with wide, short PMOS diodes. The PMOS booster's tail also ran at 4 uA in
+place of 2.5 uA (DIBL), so its width was halved.
+
+### Coarse phase margin of 28 degrees at ss_cold
+The stability bench first used 2u/4u switches, which are about 23 kOhm mid-rail at ss_cold.
+The bench now copies the stages' real switch sizes. This was a bench fault, not an op-amp
+fault.
+
+### Coarse time constant of 20.4 ns with the real switch loads
+The tail went from 44 to 47 units, the input length from 0.2 to 0.15 um, and the CMFB
+capacitors from 100 to 70 fF.
+
+## Bias
+
+### VCMI took 3 us to recover after power-down
+Its output impedance was 120 kOhm. VCMI is now driven by an NMOS follower with a matched level
+shift and is clamped to VSS in power-down. It recovers in about 1 us.
+
+### Bias leaked 1.0 uA in power-down at ff_hot
+The wide XMN2 (L = 2 um) leaks with its gate at 0 V, because long sg13_lv_nmos have a lower
+threshold here (0.20 V at 2 um against 0.42 V at 0.13 um). A series switch (XMB) in the
+resistor leg cuts the path, and the bias now draws 0.15 uA in power-down.
+
+### Operating point lost at ss_hot with bcs passives
+The beta multiplier fell into its zero-current state in the stability bench's operating point.
+The block benches give `.nodeset` values for the bias core.
+
+### A bench node named gnd
+ngspice takes a node named `gnd` as ground. The node was renamed.
