@@ -1,11 +1,12 @@
 Clock generator transient
 
-* supplies
-Vddd vddd 0 {vddd}
-Vdda vdda 0 {vdd}
+* supplies ramp from zero, so the operating point is trivial
+Vddd vddd 0 pwl(0 0 20n {vddd})
+Vddc vddc 0 pwl(0 0 20n {vddd})
+Vdda vdda 0 pwl(0 0 20n {vdd})
 
 * clock and power-down through 50 Ohm
-Vclk clk_src 0 pulse(0 {vddd} 10n 1n 1n 249n 500n)
+Vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 249n 500n)
 Rclk clk_src clk 50
 Vpd pd_src 0 pwl(0 0 3.2u 0 3.201u {vddd})
 Rpd pd_src pd 50
@@ -23,37 +24,38 @@ XL7 p2a 0 cap_cmim w=16.28u l=16.28u
 XL8 p2ab 0 cap_cmim w=16.28u l=16.28u
 
 * coarse stage as switch load
-Vcm vcm_src 0 {vdd/2}
+Vcm vcm_src 0 pwl(0 0 20n {vdd/2})
 Rcm vcm_src vcm 500
 Ccm vcm 0 10p
-Vcmi vcmi 0 0.3
-Vin in_src 0 {vdd/2}
+Vcmi vcmi 0 pwl(0 0 20n 0.3)
+Vin in_src 0 pwl(0 0 20n {vdd/2})
 Rinp in_src inp 1k
 Rinn in_src inn 1k
 Routp vcm outp 1k
 Routn vcm outn 1k
 Vg7 g7 0 0
 Vg6 g6 0 0
-Xcoarse vdda vddd 0 inp inn vcm vcmi sp sn outp outn g7 g6 p1 p1b p1a p1ab p2 p2b p2a p2ab coarse_stage
+Xcoarse vdda vddc 0 inp inn vcm vcmi sp sn outp outn g7 g6 p1 p1b p1a p1ab p2 p2b p2a p2ab coarse_stage
 
 .control
 set num_threads=1
 save p1 p1b p1a p1ab p2 p2b p2a p2ab vddd vddd#branch
-tran 20p 6.01u
-let vh = v(vddd)[0]/2
-let vlo = v(vddd)[0]*0.1
-let vhi = v(vddd)[0]*0.9
+tran 20p 6.06u
+let vtop = v(vddd)[length(v(vddd)) - 1]
+let vh = vtop/2
+let vlo = vtop*0.1
+let vhi = vtop*0.9
 let fails = 0
 
 * map every phase to active high
 let s_p1 = v(p1)
 let s_p1a = v(p1a)
-let s_p1b = v(vddd) - v(p1b)
-let s_p1ab = v(vddd) - v(p1ab)
+let s_p1b = vtop - v(p1b)
+let s_p1ab = vtop - v(p1ab)
 let s_p2 = v(p2)
 let s_p2a = v(p2a)
-let s_p2b = v(vddd) - v(p2b)
-let s_p2ab = v(vddd) - v(p2ab)
+let s_p2b = vtop - v(p2b)
+let s_p2ab = vtop - v(p2ab)
 
 * non-overlap, p1 family ending, p2 family starting
 let nmin = 1
@@ -129,8 +131,8 @@ end
 * supply current, running and in power-down
 let irun = 1
 let ipd = 1
-meas tran irun avg vddd#branch from=1.01u to=3.01u
-meas tran ipd avg vddd#branch from=4.01u to=6.01u
+meas tran irun avg vddd#branch from=1.05u to=3.05u
+meas tran ipd avg vddd#branch from=4.05u to=6.05u
 let p1_pd = v(p1)[length(v(p1)) - 1]
 let p2_pd = v(p2)[length(v(p2)) - 1]
 if p1_pd < vhi
