@@ -67,13 +67,19 @@ def switch_cell(units):
     ]
 
 
+def inverter_pair(source, middle, final, first, last):
+    """Two inverters in a row, each PMOS twice as wide as its NMOS."""
+    return [
+        nmos("XN1", middle, source, "VSS", "VSS", width(first)),
+        pmos("XP1", middle, source, "VDDD", "VDDD", width(2 * first, 2 * MIN_WN)),
+        nmos("XN2", final, middle, "VSS", "VSS", width(last)),
+        pmos("XP2", final, middle, "VDDD", "VDDD", width(2 * last, 2 * MIN_WN)),
+    ]
+
+
 def gate_cell(units):
     """NAND of select and phase, then two inverters for both switch polarities."""
     nand = width(DRIVE_NAND * units)
-    first_n = width(DRIVE_FIRST * units)
-    first_p = width(2 * DRIVE_FIRST * units, 2 * MIN_WN)
-    last_n = width(DRIVE_LAST * units)
-    last_p = width(2 * DRIVE_LAST * units, 2 * MIN_WN)
     return [
         f".subckt fine_gate_{units} SEL PHASE ON ONB VDDD VSS",
         f"* fanout at most 8 into the switch gates of {count_units(units)} on each side",
@@ -81,10 +87,7 @@ def gate_cell(units):
         nmos("XNB", "mid", "PHASE", "VSS", "VSS", nand),
         pmos("XPA", "nand", "SEL", "VDDD", "VDDD", nand),
         pmos("XPB", "nand", "PHASE", "VDDD", "VDDD", nand),
-        nmos("XN1", "ON", "nand", "VSS", "VSS", first_n),
-        pmos("XP1", "ON", "nand", "VDDD", "VDDD", first_p),
-        nmos("XN2", "ONB", "ON", "VSS", "VSS", last_n),
-        pmos("XP2", "ONB", "ON", "VDDD", "VDDD", last_p),
+        *inverter_pair("nand", "ON", "ONB", DRIVE_FIRST * units, DRIVE_LAST * units),
         f".ends fine_gate_{units}",
         "",
     ]
@@ -92,17 +95,10 @@ def gate_cell(units):
 
 def select_cell(units):
     """Buffers the latched bit into both polarities for its gates and VCM switches."""
-    first_n = width(SELECT_FIRST * units)
-    first_p = width(2 * SELECT_FIRST * units, 2 * MIN_WN)
-    last_n = width(SELECT_LAST * units)
-    last_p = width(2 * SELECT_LAST * units, 2 * MIN_WN)
     return [
         f".subckt fine_select_{units} IN SEL SELB VDDD VSS",
         f"* fanout at most 8 into the VCM switch gates of {count_units(units)} on each side",
-        nmos("XN1", "SELB", "IN", "VSS", "VSS", first_n),
-        pmos("XP1", "SELB", "IN", "VDDD", "VDDD", first_p),
-        nmos("XN2", "SEL", "SELB", "VSS", "VSS", last_n),
-        pmos("XP2", "SEL", "SELB", "VDDD", "VDDD", last_p),
+        *inverter_pair("IN", "SELB", "SEL", SELECT_FIRST * units, SELECT_LAST * units),
         f".ends fine_select_{units}",
         "",
     ]

@@ -36,7 +36,41 @@ f = code mod 64.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with estimated wire and plate loads; no
+layout is drawn yet), from one `signoff run signoff/doolga.toml` over the four locked corners
+(tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst corner
+is given. Rows that the specification judges on the extracted core are met on the schematic
+only, and the drawn core stands in `signoff/pending`.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Gain error at codes 0, 64, 128, 255 | within 0.2 dB | -0.030 dB | ss_hot, code 255 |
+| Gain step across each coarse boundary | at least 0 dB | 0.089 dB | ss_cold, 191 to 192 |
+| Whole circuit at code 160, gain error | within 0.2 dB | -0.016 dB | ss_hot |
+| Settling to 0.05% of 0.8 Vpp, code 255 | at most 240 ns | 230 ns | ss_cold (coarse stage) |
+| Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 114 uV | ff_hot |
+| Active power at 2 MS/s | at most 800 uW | 401 uW | tt |
+| Power-down current, clock running | at most 2 uA | 1.24 uA | ff_hot |
+| Wake-up to 0.1% after PD release | at most 5 us | 2.75 us | every corner |
+| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -106 dBc | tt |
+| Coarse op-amp phase margin, differential | at least 60 deg | 67.0 deg | tt |
+| Fine op-amp phase margin, differential | at least 60 deg | 75.5 deg | ff_hot |
+| Coarse op-amp common-mode phase margin, both phases | at least 45 deg | 71.5 deg | ss_cold |
+| Fine op-amp common-mode phase margin, both phases | at least 45 deg | 65.6 deg | ss_cold |
+| Bias start-up from supply ramp or PD release | at most 2 us | 0.84 us | ss_hot |
+| Bias reference current after start-up | at least 2 uA | 7.6 uA | ss_cold |
+| Word changed every sample (project row) | within 0.2 dB | 0.030 dB | ss_hot |
+| Fine-step DNL with mismatch (model) | within 0.75 LSB | not built | |
+| Model against transistors | within 0.05 dB | not built | |
+| Control logic bench, reset and flow | | not built | |
+
+The wake-up figure is read once a period, so it has a resolution of 0.5 us. The noise figure is
+an estimate: ngspice has no periodic noise analysis, so the deck adds the sampled kT/C of both
+input capacitor sets to the integrated `.noise` output of each op-amp in its hold phase, held
+in that phase with DC gate levels. The power-down current counts both supplies. A further
+0.9 uA at ff_hot flows from the VCM pin through the preset switches and is not included
+(figure `i_pd_vcm_ua` of `signoff sim signoff/doolga.toml blk_bias_pd --corner ff_hot`,
+schematic).
 
 ## Use
 
