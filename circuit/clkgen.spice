@@ -1,8 +1,8 @@
 * Doolga clock generator
 
-.subckt clkgen_inv A Y VDD VSS wn=0.5u wp=1u lp=0.13u
-XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XP Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1
+.subckt clkgen_inv A Y VDD VSS wn=0.5u wp=1u lp=0.13u ngn=1 ngp=1
+XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}
+XP Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng={ngp}
 .ends clkgen_inv
 
 .subckt clkgen_nand2 A B Y VDD VSS wn=1u wp=1u
@@ -12,7 +12,7 @@ XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends clkgen_nand2
 
-* B sits next to VDD in the PMOS stack, so a static B keeps the inner node quiet
+* B sits next to VDD, so a static B keeps the inner node quiet
 .subckt clkgen_nor2 A B Y VDD VSS wn=0.5u wp=2u
 XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
 XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
@@ -20,56 +20,55 @@ XPA Y A mid VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 XPB mid B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends clkgen_nor2
 
-* The slow edge is the one where the RC node falls. The PMOS load then stays in
-* depletion until the node is well below VDD, and its capacitance at the
-* receiver threshold grows in the fast corner, which offsets the faster gates.
-.subckt clkgen_delay A Y VDD VSS l=20u wc=8u lc=2u wcn=0.15u rn=0.5u rp=2u
-XND drive A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XPD drive A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XR drive slow VSS rppd w=0.5u l={l}
-XC VDD slow VDD VDD sg13_lv_pmos w={wc} l={lc} ng=1
-XCN VSS slow VSS VSS sg13_lv_nmos w={wcn} l={lc} ng=1
-XNR Y slow VSS VSS sg13_lv_nmos w={rn} l=0.13u ng=1
-XPR Y slow VDD VDD sg13_lv_pmos w={rp} l=0.13u ng=1
+* RC delay for a rising input. The timed edge is the fall of the RC node. The
+* PMOS load only inverts once the node is a threshold below VDD, which happens
+* later in the slow corner, so its charge offsets the slower gates. A strong
+* receiver NMOS lowers the trip point to widen that effect.
+.subckt clkgen_delay A Y VDD VSS lc=2u rn=3u
+XND drive A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ 2 kOhm, small next to the resistor
+XPD drive A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ untimed edge
+XR drive slow VSS rppd w=0.5u l=20u $ 10.4 kOhm, flat over temperature
+XC VDD slow VDD VDD sg13_lv_pmos w=8u l={lc} ng=1 $ MOS load, see above
+XNR Y slow VSS VSS sg13_lv_nmos w={rn} l=0.13u ng=1 $ sets the trip point
+XPR Y slow VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ untimed edge
 .ends clkgen_delay
 
-* Output chains, true and complement
-* The even chain has four stages and the odd chain three, tapered so that both
-* outputs cross mid-rail within a few picoseconds of each other.
+* Phase driver with true and complement outputs. The chains have four and
+* three stages and are skewed so that both outputs cross mid-rail together
+* within about 20 ps. The output PMOS uses 0.18 um to cut power-down leakage.
 .subckt clkgen_driver A Y YB VDD VSS
-Xt1 A t1 VDD VSS clkgen_inv wn=0.5u wp=1u
-Xt2 t1 t2 VDD VSS clkgen_inv wn=1.3u wp=2.6u
-Xt3 t2 t3 VDD VSS clkgen_inv wn=3.2u wp=6.4u
-Xt4 t3 Y VDD VSS clkgen_inv wn=8u wp=24u lp=0.18u
-Xc1 A c1 VDD VSS clkgen_inv wn=0.3u wp=1.3u
-Xc2 c1 c2 VDD VSS clkgen_inv wn=2.8u wp=3.2u
-Xc3 c2 YB VDD VSS clkgen_inv wn=8u wp=24u lp=0.18u
+Xt1 A t1 VDD VSS clkgen_inv wn=0.5u wp=1u $ light load on the request
+Xt2 t1 t2 VDD VSS clkgen_inv wn=1.2u wp=2.4u $ fan-out 2.5
+Xt3 t2 t3 VDD VSS clkgen_inv wn=3u wp=8u lp=0.18u ngp=2 $ fan-out 2.5
+Xt4 t3 Y VDD VSS clkgen_inv wn=8u wp=24u lp=0.18u ngn=2 ngp=4 $ 0.3 ns edges into 0.5 pF at ss
+Xc1 A c1 VDD VSS clkgen_inv wn=0.55u wp=1.1u $ skew trim
+Xc2 c1 c2 VDD VSS clkgen_inv wn=2.3u wp=7u lp=0.18u ngp=2 $ skew trim, strong pull-up
+Xc3 c2 YB VDD VSS clkgen_inv wn=8u wp=24u lp=0.18u ngn=2 ngp=4 $ same as the true output
 .ends clkgen_driver
 
 .subckt clkgen VDDD VSS CLK PD P1 P1B P1A P1AB P2 P2B P2A P2AB
-+ offl=20u offwc=8u offlc=2.0u offwcn=0.15u offrn=3u offrp=1u leadl=20u leadwc=8u leadlc=0.7u leadwcn=0.15u leadrn=4u leadrp=1u
 
 * gate the clock input
-Xgate CLK PD clock_n VDDD VSS clkgen_nor2 wn=0.5u wp=2u
-Xclock clock_n clock VDDD VSS clkgen_inv wn=0.5u wp=1u
+Xgate CLK PD clock_n VDDD VSS clkgen_nor2 wn=0.5u wp=2u $ small load on the CLK pin
+Xclock clock_n clock VDDD VSS clkgen_inv wn=0.5u wp=1u $ drives one NAND input
 
 * non-overlap latch
-Xreq1 clock p2_off p1_req_n VDDD VSS clkgen_nand2 wn=2u wp=1u
-Xreq2 clock_n p1_off p2_req_n VDDD VSS clkgen_nand2 wn=2u wp=1u
+Xreq1 clock p2_off p1_req_n VDDD VSS clkgen_nand2 wn=2u wp=1u $ fast fall starts the phase
+Xreq2 clock_n p1_off p2_req_n VDDD VSS clkgen_nand2 wn=2u wp=1u $ fast fall starts the phase
 
-* non-overlap delay
-Xoff1 p1_req_late_n p1_off VDDD VSS clkgen_delay l={offl} wc={offwc} lc={offlc} wcn={offwcn} rn={offrn} rp={offrp}
-Xoff2 p2_req_late_n p2_off VDDD VSS clkgen_delay l={offl} wc={offwc} lc={offlc} wcn={offwcn} rn={offrn} rp={offrp}
+* delay the late phase end into the other request
+Xoff1 p1_late_n p1_off VDDD VSS clkgen_delay lc=2.3u rn=3u $ about 1.3 ns
+Xoff2 p2_late_n p2_off VDDD VSS clkgen_delay lc=2.3u rn=3u $ about 1.3 ns
 
-* early and late requests
-Xearly1 p1_req_n p1_early VDDD VSS clkgen_inv wn=1u wp=1u
-Xlead1 p1_req_n p1_req_late_n VDDD VSS clkgen_delay l={leadl} wc={leadwc} lc={leadlc} wcn={leadwcn} rn={leadrn} rp={leadrp}
-Xlate1 p1_req_n p1_req_late_n p1_late VDDD VSS clkgen_nand2 wn=1u wp=1u
-Xearly2 p2_req_n p2_early VDDD VSS clkgen_inv wn=1u wp=1u
-Xlead2 p2_req_n p2_req_late_n VDDD VSS clkgen_delay l={leadl} wc={leadwc} lc={leadlc} wcn={leadwcn} rn={leadrn} rp={leadrp}
-Xlate2 p2_req_n p2_req_late_n p2_late VDDD VSS clkgen_nand2 wn=1u wp=1u
+* split early and late phases
+Xearly1 p1_req_n p1_early VDDD VSS clkgen_inv wn=1u wp=1u $ matches the late NAND
+Xlead1 p1_req_n p1_late_n VDDD VSS clkgen_delay lc=0.6u rn=4u $ 0.8 to 1.0 ns lead
+Xlate1 p1_req_n p1_late_n p1_late VDDD VSS clkgen_nand2 wn=1u wp=1u $ rises with the early phase
+Xearly2 p2_req_n p2_early VDDD VSS clkgen_inv wn=1u wp=1u $ matches the late NAND
+Xlead2 p2_req_n p2_late_n VDDD VSS clkgen_delay lc=0.6u rn=4u $ 0.8 to 1.0 ns lead
+Xlate2 p2_req_n p2_late_n p2_late VDDD VSS clkgen_nand2 wn=1u wp=1u $ rises with the early phase
 
-* phase drivers
+* drive the phases
 Xdrive1a p1_early P1A P1AB VDDD VSS clkgen_driver
 Xdrive1 p1_late P1 P1B VDDD VSS clkgen_driver
 Xdrive2a p2_early P2A P2AB VDDD VSS clkgen_driver

@@ -8,7 +8,7 @@ Vdda vdda 0 pwl(0 0 20n {vdd})
 * clock and power-down through 50 Ohm
 Vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 249n 500n)
 Rclk clk_src clk 50
-Vpd pd_src 0 pwl(0 0 3.2u 0 3.201u {vddd})
+Vpd pd_src 0 pwl(0 0 2.2u 0 2.201u {vddd})
 Rpd pd_src pd 50
 
 Xclk vddd 0 clk pd p1 p1b p1a p1ab p2 p2b p2a p2ab clkgen
@@ -40,7 +40,7 @@ Xcoarse vdda vddc 0 inp inn vcm vcmi sp sn outp outn g7 g6 p1 p1b p1a p1ab p2 p2
 .control
 set num_threads=1
 save p1 p1b p1a p1ab p2 p2b p2a p2ab vddd vddd#branch
-tran 20p 6.06u
+tran 20p 4.06u
 let vtop = v(vddd)[length(v(vddd)) - 1]
 let vh = vtop/2
 let vlo = vtop*0.1
@@ -131,8 +131,8 @@ end
 * supply current, running and in power-down
 let irun = 1
 let ipd = 1
-meas tran irun avg vddd#branch from=1.05u to=3.05u
-meas tran ipd avg vddd#branch from=4.05u to=6.05u
+meas tran irun avg vddd#branch from=1.05u to=2.05u
+meas tran ipd avg vddd#branch from=3.05u to=4.05u
 let p1_pd = v(p1)[length(v(p1)) - 1]
 let p2_pd = v(p2)[length(v(p2)) - 1]
 if p1_pd < vhi

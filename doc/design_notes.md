@@ -72,3 +72,22 @@ The block benches give `.nodeset` values for the bias core.
 
 ### A bench node named gnd
 ngspice takes a node named `gnd` as ground. The node was renamed.
+
+## Fine array
+
+### Weak switches at ss_cold
+A 0.3u/0.3u transmission gate reaches 445 kOhm at mid-rail at 1.08 V and 0 C, about 3 ns with
+its own unit capacitor. The PMOS was widened to 0.6u, which gives 256 kOhm and 1.8 ns.
+
+### Ideal amplifier stand-in stopped the block bench
+An infinite-bandwidth VCVS closing the fine loop in the block check stopped with "timestep too
+small": in the non-overlap gap the loop is open, and the switches' off capacitances close a
+zero-delay loop with positive gain. The block check uses a 100 MHz single-pole stand-in with its
+outputs tied to VCM in p2. The committed decks use transistor op-amps only.
+
+### Code change before the array had sampled
+A single latch transparent in p2 takes the next word, because the logic changes G about 0.5 ns
+after the CLK rising edge and p2 falls only after the clock generator's delay. G[5:0] therefore
+pass a latch transparent in p1 and then one transparent in p2. A copy with the first latch held
+transparent gave gains of 1.328 and 1.488 in place of 1.977 and 1.000 with the word alternating
+between 63 and 0.
