@@ -52,11 +52,11 @@ Xc3 c2 YB VDD VSS clkgen_inv wn=8u wp=24u lp=0.18u ngn=2 ngp=4 $ same as the tru
 Xgate CLK PD clock_n VDDD VSS clkgen_nor2 wn=0.5u wp=2u $ small load on the CLK pin
 Xclock clock_n clock VDDD VSS clkgen_inv wn=0.5u wp=1u $ drives one NAND input
 
-* non-overlap latch
+* cross-couple the requests
 Xreq1 clock p2_off p1_req_n VDDD VSS clkgen_nand2 wn=2u wp=1u $ fast fall starts the phase
 Xreq2 clock_n p1_off p2_req_n VDDD VSS clkgen_nand2 wn=2u wp=1u $ fast fall starts the phase
 
-* delay the late phase end into the other request
+* feed back the late phase end
 Xoff1 p1_late_n p1_off VDDD VSS clkgen_delay lc=2.3u rn=3u $ about 1.3 ns
 Xoff2 p2_late_n p2_off VDDD VSS clkgen_delay lc=2.3u rn=3u $ about 1.3 ns
 

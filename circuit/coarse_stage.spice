@@ -74,7 +74,7 @@ Xshort_four P2B code7_n short_four VDDD VSS coarse_nor2 wn=1.2u wp=4u ng=2 $ 16 
 XMreset_p SP P1A VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ 0.6 kOhm at ss, 1.2 ns with 2 pF
 XMreset_n SN P1A VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ 0.6 kOhm at ss, 1.2 ns with 2 pF
 
-* unit capacitors, groups of 1, 1, 2 and 4
+* place the units in groups of 1, 1, 2, 4
 XCone_p SP one_p coarse_unit
 XCone_n SN one_n coarse_unit
 XCspare_p SP spare_p coarse_unit
@@ -141,7 +141,7 @@ XMshort_two_p two_p short_two_b two_n VDDA sg13_lv_pmos w=16u l=0.13u ng=4 $ two
 XMshort_four_n four_p short_four four_n VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ four units
 XMshort_four_p four_p short_four_b four_n VDDA sg13_lv_pmos w=32u l=0.13u ng=8 $ four units
 
-* estimated plate and wire loads
+* add estimated plate and wire loads
 XCPsp SP VSS cparasitic c=15f $ summing-node wire
 XCPsn SN VSS cparasitic c=15f $ summing-node wire
 XCPone_p one_p VSS cparasitic c=6f $ Metal5 plate and wire

@@ -5,7 +5,7 @@ Vddd vddd 0 pwl(0 0 20n {vddd})
 Vddc vddc 0 pwl(0 0 20n {vddd})
 Vdda vdda 0 pwl(0 0 20n {vdd})
 
-* clock and power-down through 50 Ohm
+* drive clock and power-down through 50 Ohm
 Vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 249n 500n)
 Rclk clk_src clk 50
 Vpd pd_src 0 pwl(0 0 2.2u 0 2.201u {vddd})
@@ -13,7 +13,7 @@ Rpd pd_src pd 50
 
 Xclk vddd 0 clk pd p1 p1b p1a p1ab p2 p2b p2a p2ab clkgen
 
-* fine array and op-amp stand-in loads
+* load with fine array and op-amp stand-ins
 XL1 p1 0 cap_cmim w=16.28u l=16.28u
 XL2 p1b 0 cap_cmim w=16.28u l=16.28u
 XL3 p1a 0 cap_cmim w=16.28u l=16.28u
@@ -23,7 +23,7 @@ XL6 p2b 0 cap_cmim w=16.28u l=16.28u
 XL7 p2a 0 cap_cmim w=16.28u l=16.28u
 XL8 p2ab 0 cap_cmim w=16.28u l=16.28u
 
-* coarse stage as switch load
+* load with the coarse stage
 Vcm vcm_src 0 pwl(0 0 20n {vdd/2})
 Rcm vcm_src vcm 500
 Ccm vcm 0 10p
@@ -57,7 +57,7 @@ let s_p2a = v(p2a)
 let s_p2b = vtop - v(p2b)
 let s_p2ab = vtop - v(p2ab)
 
-* non-overlap, p1 family ending, p2 family starting
+* measure non-overlap from p1 to p2
 let nmin = 1
 let nmax = -1
 foreach a s_p1 s_p1a s_p1b s_p1ab
@@ -77,7 +77,7 @@ foreach a s_p1 s_p1a s_p1b s_p1ab
   end
 end
 
-* non-overlap, p2 family ending, p1 family starting
+* measure non-overlap from p2 to p1
 foreach a s_p2 s_p2a s_p2b s_p2ab
   foreach b s_p1 s_p1a s_p1b s_p1ab
     let gap = -1
@@ -95,7 +95,7 @@ foreach a s_p2 s_p2a s_p2b s_p2ab
   end
 end
 
-* advanced-phase lead
+* measure the advanced-phase lead
 let lead1 = -1
 let lead2 = -1
 meas tran lead1 trig v(p1a) val=$&vh fall=1 td=1.2u targ v(p1) val=$&vh fall=1 td=1.2u
@@ -107,7 +107,7 @@ if lead2 < -0.5
   let fails = fails + 1
 end
 
-* edges, 10 to 90 percent
+* measure edges, 10 to 90 percent
 let emax = -1
 foreach s p1 p1b p1a p1ab p2 p2b p2a p2ab
   let edge = -1
@@ -128,7 +128,7 @@ foreach s p1 p1b p1a p1ab p2 p2b p2a p2ab
   end
 end
 
-* supply current, running and in power-down
+* measure supply current, running and powered down
 let irun = 1
 let ipd = 1
 meas tran irun avg vddd#branch from=1.05u to=2.05u

@@ -5,7 +5,7 @@ Vddd vddd 0 pwl(0 0 20n {vddd})
 Vddc vddc 0 pwl(0 0 20n {vddd})
 Vdda vdda 0 pwl(0 0 20n {vdd})
 
-* clock generator with stand-in loads
+* run the clock generator into stand-in loads
 Vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 249n 500n)
 Rclk clk_src clk 50
 Vpd pd 0 0
@@ -29,7 +29,7 @@ Vs6 p2b q2b 0
 Vs7 p2a q2a 0
 Vs8 p2ab q2ab 0
 
-* input through the source resistance
+* drive the inputs through the source resistance
 * The outputs sit at the opposite sign, so every flipped plate starts 0.2 V away
 * from its next sample while the floating summing node stays above ground.
 Vcm vcm_src 0 pwl(0 0 20n {vdd/2})
@@ -43,7 +43,7 @@ Rinn inn_src inn 1k
 Voutp outp 0 pwl(0 0 20n {vdd/2 - 0.1})
 Voutn outn 0 pwl(0 0 20n {vdd/2 + 0.1})
 
-* code 0, then code 1 presented in the middle of a p2
+* present code 0, then code 1 in the middle of p2
 Vg7 g7_src 0 0
 Vg6 g6_src 0 pwl(0 0 1.4u 0 1.401u {vddd})
 Rg7 g7_src g7 50
@@ -60,7 +60,7 @@ let vtop = v(vddd)[length(v(vddd)) - 1]
 let vh = vtop/2
 let fails = 0
 
-* sampling error just before the top plate opens
+* measure the sampling error before the top plate opens
 let tend = -1
 meas tran tend when v(p1a)=$&vh fall=1 td=1.0u
 if tend < 0
@@ -86,7 +86,7 @@ if err1 > err
   let err = err1
 end
 
-* gate charge per phase pin over its rising edge
+* integrate the gate charge over each rising edge
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(p1)=$&vh rise=1 td=1.0u
@@ -110,7 +110,7 @@ meas tran q2b integ vs6#branch from=$&t2a to=$&t2b
 meas tran q2a integ vs7#branch from=$&t2a to=$&t2b
 meas tran q2ab integ vs8#branch from=$&t2a to=$&t2b
 
-* code latch holds through p2 and applies in the next one
+* check the code holds through p2 and applies next
 let flip_low = -1
 let flip_next = -1
 meas tran flip_low min v(xcoarse.flip_two) from=1.35u to=1.54u
@@ -122,7 +122,7 @@ if flip_low > 0.9*vtop
   end
 end
 
-* logic supply current
+* measure the logic supply current
 let irun = 1
 meas tran irun avg vddc#branch from=0.55u to=1.55u
 

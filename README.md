@@ -45,21 +45,21 @@ only, and the drawn core stands in `signoff/pending`.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Gain error at codes 0, 64, 128, 255 | within 0.2 dB | -0.030 dB | ss_hot, code 255 |
-| Gain step across each coarse boundary | at least 0 dB | 0.089 dB | ss_cold, 191 to 192 |
+| Gain step across each coarse boundary | at least 0 dB | 0.091 dB | ss_cold, 191 to 192 |
 | Whole circuit at code 160, gain error | within 0.2 dB | -0.016 dB | ss_hot |
 | Settling to 0.05% of 0.8 Vpp, code 255 | at most 240 ns | 230 ns | ss_cold (coarse stage) |
 | Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 114 uV | ff_hot |
 | Active power at 2 MS/s | at most 800 uW | 401 uW | tt |
-| Power-down current, clock running | at most 2 uA | 1.24 uA | ff_hot |
+| Power-down current, clock running | at most 2 uA | 1.25 uA | ff_hot |
 | Wake-up to 0.1% after PD release | at most 5 us | 2.75 us | every corner |
-| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -106 dBc | tt |
+| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -105 dBc | tt |
 | Coarse op-amp phase margin, differential | at least 60 deg | 67.0 deg | tt |
 | Fine op-amp phase margin, differential | at least 60 deg | 75.5 deg | ff_hot |
 | Coarse op-amp common-mode phase margin, both phases | at least 45 deg | 71.5 deg | ss_cold |
 | Fine op-amp common-mode phase margin, both phases | at least 45 deg | 65.6 deg | ss_cold |
 | Bias start-up from supply ramp or PD release | at most 2 us | 0.84 us | ss_hot |
 | Bias reference current after start-up | at least 2 uA | 7.6 uA | ss_cold |
-| Word changed every sample (project row) | within 0.2 dB | 0.030 dB | ss_hot |
+| Word changed every sample (project row) | within 0.2 dB | 0.029 dB | ss_hot |
 | Fine-step DNL with mismatch (model) | within 0.75 LSB | not built | |
 | Model against transistors | within 0.05 dB | not built | |
 | Control logic bench, reset and flow | | not built | |
@@ -92,7 +92,19 @@ make check
 ```
 
 `make check` runs `signoff run` on each configuration in `signoff/`, over the corners tt,
-ss_hot, ss_cold and ff_hot, and then the project's own tests with pytest.
+ss_hot, ss_cold and ff_hot, and then the project's own tests with pytest. It takes about 20
+minutes on 8 cores, and `.ci/run` prints the CPU minutes of each bench.
+
+Each block also has decks of its own under `benches/blocks/`, listed in `signoff/doolga.toml`
+with names that start with `blk_`. No row uses them, so `signoff run` skips them. Run one at
+one corner with, for example:
+
+```
+signoff sim signoff/doolga.toml blk_opamp_gain --corner ss_hot
+```
+
+`make netlists` rewrites `circuit/fine_array.spice` from `scripts/gen_fine_array.py`, and
+`make gmid` rewrites the gm/ID tables in `doc/gmid/` from the kit's models.
 
 ## Files
 

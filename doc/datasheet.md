@@ -47,6 +47,12 @@ Order in each cell: tt / ss_hot / ss_cold / ff_hot.
 | bias | VCMI | 0.54 / 0.37 / 0.41 / 0.63 V | `benches/blocks/opamp_power.sp` |
 | both op-amps | tail PMOS VSD | 0.27 / 0.29 / 0.21 / 0.39 V | `benches/stability.sp` |
 | fine_array | summing-node parasitic, share of Ca | 3.4% at every corner | `benches/blocks/fine_array_load.sp` |
+| clkgen | non-overlap of p1 and p2, least | 1.66 / 1.80 / 1.75 / 1.83 ns | `benches/blocks/clkgen_tran.sp` |
+| clkgen | non-overlap of p1 and p2, greatest | 2.48 / 2.82 / 2.80 / 2.62 ns | `benches/blocks/clkgen_tran.sp` |
+| clkgen | lead of p1a and p2a | 0.78 / 0.96 / 0.99 / 0.76 ns | `benches/blocks/clkgen_tran.sp` |
+| clkgen | slowest edge, 10 to 90% | 0.22 / 0.34 / 0.32 / 0.17 ns | `benches/blocks/clkgen_tran.sp` |
+| clkgen | supply current at 2 MHz | 12.8 / 11.8 / 11.7 / 14.8 uA | `benches/blocks/clkgen_tran.sp` |
+| clkgen | supply current in power-down, CLK running | 0.012 / 0.011 / 0.001 / 0.40 uA | `benches/blocks/clkgen_tran.sp` |
 
 The op-amps are PMOS-input folded cascodes whose NMOS and PMOS cascodes are gain-boosted,
 because sg13_lv_nmos has an intrinsic gain of only 20 to 30 near VDS = 0.2 V (`doc/gmid`).
