@@ -23,8 +23,9 @@ in ``signoff/pending``.
        ss_cold). The PMOS input pair would then need 1.17 V at its source on
        a 1.08 V supply, and the fine stage gives no gain.
      - major
-     - VCMI on both stages, SP and SN on both stages, RST_N on the macro.
-       The port table of every block was checked against ``doolga_core``.
+     - VCMI on both stages, SP and SN on both stages, RST_N on the macro
+       (the macro's logic is not built yet). The port table of every block
+       was checked against ``doolga_core``.
      - ``function`` and ``function_typical`` rows (whole circuit, ss_cold in
        CI). The ``stability`` bench prints each op-amp's tail headroom.
    * - 2
