@@ -35,7 +35,8 @@ XPR Y slow VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ untimed edge
 
 * Phase driver with true and complement outputs. The chains have four and
 * three stages and are skewed so that both outputs cross mid-rail together
-* within about 20 ps. The output PMOS uses 0.18 um to cut power-down leakage.
+* within about 20 ps. The PMOS of the last two stages uses 0.18 um to cut
+* power-down leakage.
 .subckt clkgen_driver A Y YB VDD VSS
 Xt1 A t1 VDD VSS clkgen_inv wn=0.5u wp=1u $ light load on the request
 Xt2 t1 t2 VDD VSS clkgen_inv wn=1.2u wp=2.4u $ fan-out 2.5
@@ -57,8 +58,8 @@ Xreq1 clock p2_off p1_req_n VDDD VSS clkgen_nand2 wn=2u wp=1u $ fast fall starts
 Xreq2 clock_n p1_off p2_req_n VDDD VSS clkgen_nand2 wn=2u wp=1u $ fast fall starts the phase
 
 * feed back the late phase end
-Xoff1 p1_late_n p1_off VDDD VSS clkgen_delay lc=2.3u rn=3u $ about 1.3 ns
-Xoff2 p2_late_n p2_off VDDD VSS clkgen_delay lc=2.3u rn=3u $ about 1.3 ns
+Xoff1 p1_late_n p1_off VDDD VSS clkgen_delay lc=2.3u rn=3u $ sets the 1.7 ns non-overlap
+Xoff2 p2_late_n p2_off VDDD VSS clkgen_delay lc=2.3u rn=3u $ sets the 1.7 ns non-overlap
 
 * split early and late phases
 Xearly1 p1_req_n p1_early VDDD VSS clkgen_inv wn=1u wp=1u $ matches the late NAND

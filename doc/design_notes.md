@@ -91,3 +91,37 @@ after the CLK rising edge and p2 falls only after the clock generator's delay. G
 pass a latch transparent in p1 and then one transparent in p2. A copy with the first latch held
 transparent gave gains of 1.328 and 1.488 in place of 1.977 and 1.000 with the word alternating
 between 63 and 0.
+
+## Clock generator
+
+### Non-overlap spread too wide
+Feeding the non-overlap back from the complement outputs put every driver delay inside the
+loop, and the non-overlap ranged from 2.45 to 3.67 ns at ss_cold. The delay is now taken from
+the late request ahead of the drivers, so the driver delays cancel between the phase that falls
+and the one that rises.
+
+### RC delay drifted with the corner
+An rppd resistor loaded by a MIM capacitor varied 1.76 times from ss_cold to ff_hot, because
+both passives are wcs at ss. The resistor is now loaded by PMOS gate capacitance and drives a
+receiver with a low trip point. The larger gate capacitance at ff offsets the faster gates and
+leaves a spread of about 1.1 times.
+
+### Slow rising edges
+Wide single-finger drivers gave 0.46 ns rising edges into 0.47 pF at ss_cold. Splitting them
+into fingers (ng=4) gives 0.24 ns. The wide coarse-stage switches and gates are fingered to
+about 4 um for the same reason.
+
+### Power-down leakage
+The output drivers leaked 0.50 uA at ff_hot with 0.13 um PMOS. The last two driver stages now
+use 0.18 um PMOS, and the clock generator leaks 0.40 uA (`blk_clkgen_tran`, ff_hot).
+
+### True and complement skew
+Unequal rise and fall delays put 50 to 90 ps between P1 and P1B. The first two stages of each
+complement chain are trimmed so both cross mid-rail within about 20 ps.
+
+### Non-overlap over 3 ns at ff_hot with wcs passives (open)
+Outside the locked corners, at ff, 1.32 V and 85 C with resistors and capacitors at wcs, the
+greatest non-overlap is 3.11 ns against the 3 ns of the plan (`blk_clkgen_tran` with the
+corner's passives changed, stand-in loads). The rppd spread of about 10% and the 0.76 to
+0.99 ns lead of p1a and p2a together need more than the 1.5 ns window. A lead nearer 0.6 ns
+would fit. The case stands in `signoff/pending` until it is mended.
