@@ -31,7 +31,10 @@ Rg2 g2_s g2 50
 Rg1 g1_s g1 50
 Rg0 g0_s g0 50
 
-xdut vdda vddd 0 inp inn vcm clk pd pre g7 g6 g5 g4 g3 g2 g1 g0 outp outn doolga_core
+* VCM pin current, apart from the bench's own load on vcm
+Vvcm_pin vcm vcm_pin 0
+
+xdut vdda vddd 0 inp inn vcm_pin clk pd pre g7 g6 g5 g4 g3 g2 g1 g0 outp outn doolga_core
 
 * next stage, 1 pF per side sampled in p1 and reset to VCM in p2
 * The load switches are timed from CLK with a 2 ns delay, so they never
