@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup stability startup
 
-.PHONY: all check signoff test typical gmid netlists clean
+.PHONY: all check signoff test typical crossings gmid netlists clean
 
 all: check
 
@@ -27,6 +27,10 @@ typical:
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/doolga.toml $$bench --corner tt || exit 1; \
 	done
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py --out doc/crossings.md
 
 # generated netlists
 netlists:

@@ -3,7 +3,9 @@ Doolga design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they could
-show. A second reading of the plan and the specification added cases 7 to 9.
+show. A second reading of the plan and the specification added cases 7 to 9,
+and a reading of the first landed circuit and of the amended plan added
+cases 10 to 16.
 Each row gives the failing case, its severity, the fix and the test or run that
 covers it. Where no test covers a case yet, the row says so and the item stands
 in ``signoff/pending``.
@@ -104,3 +106,77 @@ in ``signoff/pending``.
        reported.
      - ``stability_cm_coarse`` and ``stability_cm_fine`` rows (both phases
        are printed).
+   * - 10
+     - The power-down figure left out the VCM pin. With PD and PRE high at
+       ff_hot, 0.92 uA ran from VCM through the output preset switches and
+       down through the off output stages, so the macro drew 2.18 uA
+       (VDDA 0.38, VDDD 0.88, VCM 0.92) before any logic. A clamped
+       sg13_lv_nmos still leaks about 2.3 nA per um at ff_hot.
+     - major
+     - The preset ties the outputs to VCM only while PD is low, and the
+       boosted cascode gates are clamped off in power-down, so every path
+       has two off devices in series. The pd bench takes the VCM current
+       at the macro's own pin, apart from the bench's load, at codes 0
+       and 255.
+     - ``pd_current`` row at every corner, which prints each pin's share.
+   * - 11
+     - The noise estimate was 114 uV at ff_hot against 120 uV. The coarse
+       op-amp in its hold phase gave most of it, because its folding sinks
+       ran at gm/ID 23 and added more noise than the input pair.
+     - minor
+     - Sinks and PMOS sources biased deeper in strong inversion with
+       longer channels. Target at most 100 uV at every corner.
+     - ``noise`` row (the coarse and fine hold terms are printed).
+   * - 12
+     - Settling took 230 ns of 240 at ss_cold, set by the coarse stage. The
+       beta-multiplier current and the input gm fall at ss, mostly through
+       the rppd that sets the current (the same corner with bcs passives
+       gives 163 ns), and the drawn array adds wiring on top.
+     - major
+     - At most 205 ns on the schematic at every corner before drawing,
+       then the row is met with the extracted array.
+     - ``settling`` row on the extracted array; the crossing record
+       (``make crossings``).
+   * - 13
+     - The fine array was an 837-line generated netlist, while every other
+       block is hand-written.
+     - minor
+     - The array is hand-written from a unit subcircuit and binary groups
+       of two smaller groups. Latches, selects and gate drivers moved to
+       ``fine_control``, so the drawn cell holds the array and its
+       switches only.
+     - LVS of the drawn array against ``circuit/fine_array.spice``.
+   * - 14
+     - With the array drawn, every whole-circuit row simulates the netlist
+       extracted from the GDS, so a planted slip that patches only the
+       schematic would change nothing that is simulated.
+     - major
+     - A slip inside the drawn cell patches the layout script and the
+       schematic together, so that LVS still matches and the extracted
+       netlist carries it.
+     - The faults check of every CI run (the function fault and the layout
+       fault).
+   * - 15
+     - A model fault with one unit missing from bit 5 on one side moves
+       the worst DNL to only about 0.62 LSB, inside 0.75, so only a lucky
+       mismatch draw would catch it.
+     - major
+     - The fault removes the unit on both sides, as a slip in the shared
+       32-unit group would, which gives -1.00 LSB at 31 to 32 and
+       +1.17 LSB at 63 to 64, and is aimed at a one-run dnl row on the
+       model.
+     - Not covered yet. The model and its dnl bench are not built, and
+       the fault stands in ``signoff/pending``.
+   * - 16
+     - The bench table, the function fault, three extractions of the
+       array, the dnl fault and the routed logic reach about 210 CPU
+       minutes, more than a 2-core machine can finish within CI's 120
+       minutes.
+     - major
+     - Fewer and shorter whole-circuit runs: both word delays of
+       ``code_change`` in one run, a coarser maximum step where no edge is
+       timed, and the function fault aimed at the typical-corner row.
+       At most 130 CPU minutes with the drawn array and 160 with the
+       model and logic.
+     - The bench-minutes table that every CI run prints, with 8-core and
+       2-core figures in the README.
