@@ -3,7 +3,9 @@
 .include benches/harness.spice
 .param tper=500n
 * word delay after each rising edge, both ends of the logic's range
-.param gdelay=0.2n
+* The first six words arrive early and the second six late, so every
+* transition is taken at both delays in one run.
+.param early=0.2n late=20n
 
 * clock, p1 while CLK is high
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
@@ -13,13 +15,13 @@ Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 * words 191 192 191 255 192 255, twice, one for each sample
 * The word for the sample taken at falling edge k+3 is presented after rising edge k+2.
 Vg7 g7_s 0 pwl(0 {1*vddd})
-Vg6 g6_s 0 pwl(0 {0*vddd} {3.5*tper+gdelay} {0*vddd} {3.5*tper+gdelay+1n} {1*vddd} {4.5*tper+gdelay} {1*vddd} {4.5*tper+gdelay+1n} {0*vddd} {5.5*tper+gdelay} {0*vddd} {5.5*tper+gdelay+1n} {1*vddd} {8.5*tper+gdelay} {1*vddd} {8.5*tper+gdelay+1n} {0*vddd} {9.5*tper+gdelay} {0*vddd} {9.5*tper+gdelay+1n} {1*vddd} {10.5*tper+gdelay} {1*vddd} {10.5*tper+gdelay+1n} {0*vddd} {11.5*tper+gdelay} {0*vddd} {11.5*tper+gdelay+1n} {1*vddd})
-Vg5 g5_s 0 pwl(0 {1*vddd} {3.5*tper+gdelay} {1*vddd} {3.5*tper+gdelay+1n} {0*vddd} {4.5*tper+gdelay} {0*vddd} {4.5*tper+gdelay+1n} {1*vddd} {6.5*tper+gdelay} {1*vddd} {6.5*tper+gdelay+1n} {0*vddd} {7.5*tper+gdelay} {0*vddd} {7.5*tper+gdelay+1n} {1*vddd} {9.5*tper+gdelay} {1*vddd} {9.5*tper+gdelay+1n} {0*vddd} {10.5*tper+gdelay} {0*vddd} {10.5*tper+gdelay+1n} {1*vddd} {12.5*tper+gdelay} {1*vddd} {12.5*tper+gdelay+1n} {0*vddd} {13.5*tper+gdelay} {0*vddd} {13.5*tper+gdelay+1n} {1*vddd})
-Vg4 g4_s 0 pwl(0 {1*vddd} {3.5*tper+gdelay} {1*vddd} {3.5*tper+gdelay+1n} {0*vddd} {4.5*tper+gdelay} {0*vddd} {4.5*tper+gdelay+1n} {1*vddd} {6.5*tper+gdelay} {1*vddd} {6.5*tper+gdelay+1n} {0*vddd} {7.5*tper+gdelay} {0*vddd} {7.5*tper+gdelay+1n} {1*vddd} {9.5*tper+gdelay} {1*vddd} {9.5*tper+gdelay+1n} {0*vddd} {10.5*tper+gdelay} {0*vddd} {10.5*tper+gdelay+1n} {1*vddd} {12.5*tper+gdelay} {1*vddd} {12.5*tper+gdelay+1n} {0*vddd} {13.5*tper+gdelay} {0*vddd} {13.5*tper+gdelay+1n} {1*vddd})
-Vg3 g3_s 0 pwl(0 {1*vddd} {3.5*tper+gdelay} {1*vddd} {3.5*tper+gdelay+1n} {0*vddd} {4.5*tper+gdelay} {0*vddd} {4.5*tper+gdelay+1n} {1*vddd} {6.5*tper+gdelay} {1*vddd} {6.5*tper+gdelay+1n} {0*vddd} {7.5*tper+gdelay} {0*vddd} {7.5*tper+gdelay+1n} {1*vddd} {9.5*tper+gdelay} {1*vddd} {9.5*tper+gdelay+1n} {0*vddd} {10.5*tper+gdelay} {0*vddd} {10.5*tper+gdelay+1n} {1*vddd} {12.5*tper+gdelay} {1*vddd} {12.5*tper+gdelay+1n} {0*vddd} {13.5*tper+gdelay} {0*vddd} {13.5*tper+gdelay+1n} {1*vddd})
-Vg2 g2_s 0 pwl(0 {1*vddd} {3.5*tper+gdelay} {1*vddd} {3.5*tper+gdelay+1n} {0*vddd} {4.5*tper+gdelay} {0*vddd} {4.5*tper+gdelay+1n} {1*vddd} {6.5*tper+gdelay} {1*vddd} {6.5*tper+gdelay+1n} {0*vddd} {7.5*tper+gdelay} {0*vddd} {7.5*tper+gdelay+1n} {1*vddd} {9.5*tper+gdelay} {1*vddd} {9.5*tper+gdelay+1n} {0*vddd} {10.5*tper+gdelay} {0*vddd} {10.5*tper+gdelay+1n} {1*vddd} {12.5*tper+gdelay} {1*vddd} {12.5*tper+gdelay+1n} {0*vddd} {13.5*tper+gdelay} {0*vddd} {13.5*tper+gdelay+1n} {1*vddd})
-Vg1 g1_s 0 pwl(0 {1*vddd} {3.5*tper+gdelay} {1*vddd} {3.5*tper+gdelay+1n} {0*vddd} {4.5*tper+gdelay} {0*vddd} {4.5*tper+gdelay+1n} {1*vddd} {6.5*tper+gdelay} {1*vddd} {6.5*tper+gdelay+1n} {0*vddd} {7.5*tper+gdelay} {0*vddd} {7.5*tper+gdelay+1n} {1*vddd} {9.5*tper+gdelay} {1*vddd} {9.5*tper+gdelay+1n} {0*vddd} {10.5*tper+gdelay} {0*vddd} {10.5*tper+gdelay+1n} {1*vddd} {12.5*tper+gdelay} {1*vddd} {12.5*tper+gdelay+1n} {0*vddd} {13.5*tper+gdelay} {0*vddd} {13.5*tper+gdelay+1n} {1*vddd})
-Vg0 g0_s 0 pwl(0 {1*vddd} {3.5*tper+gdelay} {1*vddd} {3.5*tper+gdelay+1n} {0*vddd} {4.5*tper+gdelay} {0*vddd} {4.5*tper+gdelay+1n} {1*vddd} {6.5*tper+gdelay} {1*vddd} {6.5*tper+gdelay+1n} {0*vddd} {7.5*tper+gdelay} {0*vddd} {7.5*tper+gdelay+1n} {1*vddd} {9.5*tper+gdelay} {1*vddd} {9.5*tper+gdelay+1n} {0*vddd} {10.5*tper+gdelay} {0*vddd} {10.5*tper+gdelay+1n} {1*vddd} {12.5*tper+gdelay} {1*vddd} {12.5*tper+gdelay+1n} {0*vddd} {13.5*tper+gdelay} {0*vddd} {13.5*tper+gdelay+1n} {1*vddd})
+Vg6 g6_s 0 pwl(0 {0*vddd} {3.5*tper+early} {0*vddd} {3.5*tper+early+1n} {1*vddd} {4.5*tper+early} {1*vddd} {4.5*tper+early+1n} {0*vddd} {5.5*tper+early} {0*vddd} {5.5*tper+early+1n} {1*vddd} {8.5*tper+late} {1*vddd} {8.5*tper+late+1n} {0*vddd} {9.5*tper+late} {0*vddd} {9.5*tper+late+1n} {1*vddd} {10.5*tper+late} {1*vddd} {10.5*tper+late+1n} {0*vddd} {11.5*tper+late} {0*vddd} {11.5*tper+late+1n} {1*vddd})
+Vg5 g5_s 0 pwl(0 {1*vddd} {3.5*tper+early} {1*vddd} {3.5*tper+early+1n} {0*vddd} {4.5*tper+early} {0*vddd} {4.5*tper+early+1n} {1*vddd} {6.5*tper+early} {1*vddd} {6.5*tper+early+1n} {0*vddd} {7.5*tper+early} {0*vddd} {7.5*tper+early+1n} {1*vddd} {9.5*tper+late} {1*vddd} {9.5*tper+late+1n} {0*vddd} {10.5*tper+late} {0*vddd} {10.5*tper+late+1n} {1*vddd} {12.5*tper+late} {1*vddd} {12.5*tper+late+1n} {0*vddd} {13.5*tper+late} {0*vddd} {13.5*tper+late+1n} {1*vddd})
+Vg4 g4_s 0 pwl(0 {1*vddd} {3.5*tper+early} {1*vddd} {3.5*tper+early+1n} {0*vddd} {4.5*tper+early} {0*vddd} {4.5*tper+early+1n} {1*vddd} {6.5*tper+early} {1*vddd} {6.5*tper+early+1n} {0*vddd} {7.5*tper+early} {0*vddd} {7.5*tper+early+1n} {1*vddd} {9.5*tper+late} {1*vddd} {9.5*tper+late+1n} {0*vddd} {10.5*tper+late} {0*vddd} {10.5*tper+late+1n} {1*vddd} {12.5*tper+late} {1*vddd} {12.5*tper+late+1n} {0*vddd} {13.5*tper+late} {0*vddd} {13.5*tper+late+1n} {1*vddd})
+Vg3 g3_s 0 pwl(0 {1*vddd} {3.5*tper+early} {1*vddd} {3.5*tper+early+1n} {0*vddd} {4.5*tper+early} {0*vddd} {4.5*tper+early+1n} {1*vddd} {6.5*tper+early} {1*vddd} {6.5*tper+early+1n} {0*vddd} {7.5*tper+early} {0*vddd} {7.5*tper+early+1n} {1*vddd} {9.5*tper+late} {1*vddd} {9.5*tper+late+1n} {0*vddd} {10.5*tper+late} {0*vddd} {10.5*tper+late+1n} {1*vddd} {12.5*tper+late} {1*vddd} {12.5*tper+late+1n} {0*vddd} {13.5*tper+late} {0*vddd} {13.5*tper+late+1n} {1*vddd})
+Vg2 g2_s 0 pwl(0 {1*vddd} {3.5*tper+early} {1*vddd} {3.5*tper+early+1n} {0*vddd} {4.5*tper+early} {0*vddd} {4.5*tper+early+1n} {1*vddd} {6.5*tper+early} {1*vddd} {6.5*tper+early+1n} {0*vddd} {7.5*tper+early} {0*vddd} {7.5*tper+early+1n} {1*vddd} {9.5*tper+late} {1*vddd} {9.5*tper+late+1n} {0*vddd} {10.5*tper+late} {0*vddd} {10.5*tper+late+1n} {1*vddd} {12.5*tper+late} {1*vddd} {12.5*tper+late+1n} {0*vddd} {13.5*tper+late} {0*vddd} {13.5*tper+late+1n} {1*vddd})
+Vg1 g1_s 0 pwl(0 {1*vddd} {3.5*tper+early} {1*vddd} {3.5*tper+early+1n} {0*vddd} {4.5*tper+early} {0*vddd} {4.5*tper+early+1n} {1*vddd} {6.5*tper+early} {1*vddd} {6.5*tper+early+1n} {0*vddd} {7.5*tper+early} {0*vddd} {7.5*tper+early+1n} {1*vddd} {9.5*tper+late} {1*vddd} {9.5*tper+late+1n} {0*vddd} {10.5*tper+late} {0*vddd} {10.5*tper+late+1n} {1*vddd} {12.5*tper+late} {1*vddd} {12.5*tper+late+1n} {0*vddd} {13.5*tper+late} {0*vddd} {13.5*tper+late+1n} {1*vddd})
+Vg0 g0_s 0 pwl(0 {1*vddd} {3.5*tper+early} {1*vddd} {3.5*tper+early+1n} {0*vddd} {4.5*tper+early} {0*vddd} {4.5*tper+early+1n} {1*vddd} {6.5*tper+early} {1*vddd} {6.5*tper+early+1n} {0*vddd} {7.5*tper+early} {0*vddd} {7.5*tper+early+1n} {1*vddd} {9.5*tper+late} {1*vddd} {9.5*tper+late+1n} {0*vddd} {10.5*tper+late} {0*vddd} {10.5*tper+late+1n} {1*vddd} {12.5*tper+late} {1*vddd} {12.5*tper+late+1n} {0*vddd} {13.5*tper+late} {0*vddd} {13.5*tper+late+1n} {1*vddd})
 
 * constant input, positive for six samples and then negative
 * The input is 90% of the 0.8 Vpp output at code 255.

@@ -27,7 +27,7 @@ Bsn src_n 0 V = vdd/2 - 0.5*v(vd)
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(xdut.cop) v(xdut.con)
-tran 0.1n 4.01u 0 0.2n uic
+tran 0.1n 4.01u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(outp) v(outn) v(xdut.cop) v(xdut.con)
