@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup stability startup
 
-.PHONY: all check signoff test typical gmid netlists clean
+.PHONY: all check signoff test typical gmid clean
 
 all: check
 
@@ -27,10 +27,6 @@ typical:
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/doolga.toml $$bench --corner tt || exit 1; \
 	done
-
-# generated netlists
-netlists:
-	$(PYTHON) scripts/gen_fine_array.py
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from the kit's models
 gmid:

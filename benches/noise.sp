@@ -28,7 +28,24 @@ Vcode hi 0 {vddd}
 xbias vdda 0 pd vbp vbpc vbn vbnc vcmi bias
 xcs vdda vddd 0 inp inn vcm vcmi csp csn cop con hi hi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b coarse_stage
 xopc vdda 0 csn csp cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b opamp_coarse
-xfa vdda vddd 0 cop con outp outn vcm vcmi fsp fsn hi hi hi hi hi hi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b fine_array
+xfc vddd 0 hi hi hi hi hi hi ph1 ph1b ph2 ph2b
++ sample_a sample_a_b hold_a hold_a_b
++ sample0 sample0_b hold0 hold0_b sel0 sel0_b
++ sample1 sample1_b hold1 hold1_b sel1 sel1_b
++ sample2 sample2_b hold2 hold2_b sel2 sel2_b
++ sample3 sample3_b hold3 hold3_b sel3 sel3_b
++ sample4 sample4_b hold4 hold4_b sel4 sel4_b
++ sample5 sample5_b hold5 hold5_b sel5 sel5_b
++ fine_control
+xfa vdda 0 cop con outp outn vcm vcmi fsp fsn ph2
++ sample_a sample_a_b hold_a hold_a_b
++ sample0 sample0_b hold0 hold0_b sel0 sel0_b
++ sample1 sample1_b hold1 hold1_b sel1 sel1_b
++ sample2 sample2_b hold2 hold2_b sel2 sel2_b
++ sample3 sample3_b hold3 hold3_b sel3 sel3_b
++ sample4 sample4_b hold4 hold4_b sel4 sel4_b
++ sample5 sample5_b hold5 hold5_b sel5 sel5_b
++ fine_array
 xopf vdda 0 fsn fsp outp outn vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b opamp_fine
 
 * next stage in p1
@@ -65,12 +82,12 @@ Lfour vcm xcs.four_p 1e12
 * latch states for code 255, which a closed latch can't take from DC alone
 Lcode7 vddd xcs.code7 1e12
 Lcode6 vddd xcs.code6 1e12
-Lcode0 vddd xfa.code0 1e12
-Lcode1 vddd xfa.code1 1e12
-Lcode2 vddd xfa.code2 1e12
-Lcode3 vddd xfa.code3 1e12
-Lcode4 vddd xfa.code4 1e12
-Lcode5 vddd xfa.code5 1e12
+Lcode0 vddd xfc.code0 1e12
+Lcode1 vddd xfc.code1 1e12
+Lcode2 vddd xfc.code2 1e12
+Lcode3 vddd xfc.code3 1e12
+Lcode4 vddd xfc.code4 1e12
+Lcode5 vddd xfc.code5 1e12
 .nodeset v(xbias.ng)=0.3 v(xbias.pg)=0.75
 
 .control
@@ -80,7 +97,7 @@ set num_threads=1
 alterparam clkhigh=0
 reset
 op
-let code_p2 = (v(xcs.code7) gt 0.5*v(vddd)) + (v(xcs.code6) gt 0.5*v(vddd)) + (v(xfa.code0) gt 0.5*v(vddd))
+let code_p2 = (v(xcs.code7) gt 0.5*v(vddd)) + (v(xcs.code6) gt 0.5*v(vddd)) + (v(xfc.code0) gt 0.5*v(vddd))
 print code_p2 v(cop) v(con) v(csp) v(xopc.cmfb)
 set code_p2 = "$&code_p2"
 noise v(cop,con) vsp dec 10 1k 10g
@@ -90,7 +107,7 @@ set coarse_hold = "$&onoise_total"
 alterparam clkhigh=1
 reset
 op
-let code_p1 = (v(xcs.code7) gt 0.5*v(vddd)) + (v(xfa.code0) gt 0.5*v(vddd)) + (v(xfa.code5) gt 0.5*v(vddd))
+let code_p1 = (v(xcs.code7) gt 0.5*v(vddd)) + (v(xfc.code0) gt 0.5*v(vddd)) + (v(xfc.code5) gt 0.5*v(vddd))
 print code_p1 v(outp) v(outn) v(fsp) v(xopf.cmfb)
 set code_p1 = "$&code_p1"
 noise v(outp,outn) vsp dec 10 1k 10g

@@ -11,7 +11,24 @@ xcs VDDA VDDD VSS INP INN VCM vcmi csp csn cop con G7 G6 p1 p1b p1a p1ab p2 p2b 
 xopc VDDA VSS csn csp cop con VCM vbp vbpc vbn vbnc PRE p1 p1b p2 p2b opamp_coarse
 
 * fine stage, samples in p2
-xfa VDDA VDDD VSS cop con OUTP OUTN VCM vcmi fsp fsn G5 G4 G3 G2 G1 G0 p1 p1b p1a p1ab p2 p2b p2a p2ab fine_array
+xfc VDDD VSS G5 G4 G3 G2 G1 G0 p1 p1b p2 p2b
++ sample_a sample_a_b hold_a hold_a_b
++ sample0 sample0_b hold0 hold0_b sel0 sel0_b
++ sample1 sample1_b hold1 hold1_b sel1 sel1_b
++ sample2 sample2_b hold2 hold2_b sel2 sel2_b
++ sample3 sample3_b hold3 hold3_b sel3 sel3_b
++ sample4 sample4_b hold4 hold4_b sel4 sel4_b
++ sample5 sample5_b hold5 hold5_b sel5 sel5_b
++ fine_control
+xfa VDDA VSS cop con OUTP OUTN VCM vcmi fsp fsn p2a
++ sample_a sample_a_b hold_a hold_a_b
++ sample0 sample0_b hold0 hold0_b sel0 sel0_b
++ sample1 sample1_b hold1 hold1_b sel1 sel1_b
++ sample2 sample2_b hold2 hold2_b sel2 sel2_b
++ sample3 sample3_b hold3 hold3_b sel3 sel3_b
++ sample4 sample4_b hold4 hold4_b sel4 sel4_b
++ sample5 sample5_b hold5 hold5_b sel5 sel5_b
++ fine_array
 xopf VDDA VSS fsn fsp OUTP OUTN VCM vbp vbpc vbn vbnc PRE p2 p2b p1 p1b opamp_fine
 
 * estimated wire loads
@@ -40,5 +57,63 @@ xw_vbp vbp VSS cparasitic c=20f
 xw_vbpc vbpc VSS cparasitic c=20f
 xw_vbn vbn VSS cparasitic c=20f
 xw_vbnc vbnc VSS cparasitic c=20f
+* Gate lines run from fine_control to the switch row along the array's edge.
+xw_sample_a sample_a VSS cparasitic c=20f
+xw_sample_a_b sample_a_b VSS cparasitic c=20f
+xw_hold_a hold_a VSS cparasitic c=20f
+xw_hold_a_b hold_a_b VSS cparasitic c=20f
+xw_sample0 sample0 VSS cparasitic c=20f
+xw_sample0_b sample0_b VSS cparasitic c=20f
+xw_hold0 hold0 VSS cparasitic c=20f
+xw_hold0_b hold0_b VSS cparasitic c=20f
+xw_sel0 sel0 VSS cparasitic c=20f
+xw_sel0_b sel0_b VSS cparasitic c=20f
+xw_sample1 sample1 VSS cparasitic c=20f
+xw_sample1_b sample1_b VSS cparasitic c=20f
+xw_hold1 hold1 VSS cparasitic c=20f
+xw_hold1_b hold1_b VSS cparasitic c=20f
+xw_sel1 sel1 VSS cparasitic c=20f
+xw_sel1_b sel1_b VSS cparasitic c=20f
+xw_sample2 sample2 VSS cparasitic c=20f
+xw_sample2_b sample2_b VSS cparasitic c=20f
+xw_hold2 hold2 VSS cparasitic c=20f
+xw_hold2_b hold2_b VSS cparasitic c=20f
+xw_sel2 sel2 VSS cparasitic c=20f
+xw_sel2_b sel2_b VSS cparasitic c=20f
+xw_sample3 sample3 VSS cparasitic c=20f
+xw_sample3_b sample3_b VSS cparasitic c=20f
+xw_hold3 hold3 VSS cparasitic c=20f
+xw_hold3_b hold3_b VSS cparasitic c=20f
+xw_sel3 sel3 VSS cparasitic c=20f
+xw_sel3_b sel3_b VSS cparasitic c=20f
+xw_sample4 sample4 VSS cparasitic c=20f
+xw_sample4_b sample4_b VSS cparasitic c=20f
+xw_hold4 hold4 VSS cparasitic c=20f
+xw_hold4_b hold4_b VSS cparasitic c=20f
+xw_sel4 sel4 VSS cparasitic c=20f
+xw_sel4_b sel4_b VSS cparasitic c=20f
+xw_sample5 sample5 VSS cparasitic c=20f
+xw_sample5_b sample5_b VSS cparasitic c=20f
+xw_hold5 hold5 VSS cparasitic c=20f
+xw_hold5_b hold5_b VSS cparasitic c=20f
+xw_sel5 sel5 VSS cparasitic c=20f
+xw_sel5_b sel5_b VSS cparasitic c=20f
+* array plates and summing-node wiring, until the array is drawn
+xw_fsp_array fsp VSS cparasitic c=40f
+xw_fsn_array fsn VSS cparasitic c=40f
+xw_botpa xfa.botpa VSS cparasitic c=106.4f
+xw_botna xfa.botna VSS cparasitic c=106.4f
+xw_botp0 xfa.botp0 VSS cparasitic c=5.45f
+xw_botn0 xfa.botn0 VSS cparasitic c=5.45f
+xw_botp1 xfa.botp1 VSS cparasitic c=5.9f
+xw_botn1 xfa.botn1 VSS cparasitic c=5.9f
+xw_botp2 xfa.botp2 VSS cparasitic c=6.8f
+xw_botn2 xfa.botn2 VSS cparasitic c=6.8f
+xw_botp3 xfa.botp3 VSS cparasitic c=8.6f
+xw_botn3 xfa.botn3 VSS cparasitic c=8.6f
+xw_botp4 xfa.botp4 VSS cparasitic c=12.2f
+xw_botn4 xfa.botn4 VSS cparasitic c=12.2f
+xw_botp5 xfa.botp5 VSS cparasitic c=19.4f
+xw_botn5 xfa.botn5 VSS cparasitic c=19.4f
 
 .ends doolga_core

@@ -103,7 +103,6 @@ one corner with, for example:
 signoff sim signoff/doolga.toml blk_opamp_gain --corner ss_hot
 ```
 
-`make netlists` rewrites `circuit/fine_array.spice` from `scripts/gen_fine_array.py`, and
 `make gmid` rewrites the gm/ID tables in `doc/gmid/` from the kit's models.
 
 ## Files
@@ -112,7 +111,7 @@ signoff sim signoff/doolga.toml blk_opamp_gain --corner ss_hot
 |---|---|
 | `circuit/` | One block a file, hand-written SPICE. `doolga_core.spice` is the analog top |
 | `benches/` | ngspice testbenches, one for each row of the specification |
-| `scripts/` | Waveform measurements, the gm/ID table and netlist generators |
+| `scripts/` | Waveform measurements and the gm/ID table |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design notes and gm/ID tables |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
