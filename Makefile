@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup stability startup
 
-.PHONY: all check signoff test typical crossings gmid netlists clean
+.PHONY: all check signoff test typical crossings gmid clean
 
 all: check
 
@@ -31,10 +31,6 @@ typical:
 # each block's shortest bench at the crossing corners, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py --out doc/crossings.md
-
-# generated netlists
-netlists:
-	$(PYTHON) scripts/gen_fine_array.py
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from the kit's models
 gmid:
