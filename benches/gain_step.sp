@@ -2,8 +2,8 @@
 
 .include benches/harness.spice
 .param tper=500n
-* code-1 for four samples, then code, switched 0.5 ns after a rising edge
-.param word={code} word_a={code-1} word_b={code} t_switch={6.5*tper+0.5n}
+* code-1 for two samples, then code, switched 0.5 ns after a rising edge
+.param word={code} word_a={code-1} word_b={code} t_switch={4.5*tper+0.5n}
 .include benches/code_word.spice
 
 * clock, p1 while CLK is high
@@ -18,7 +18,7 @@ Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
-tran 0.2n 5.52u 0 1n uic
+tran 0.2n 3.52u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
