@@ -26,6 +26,20 @@ chokes too. The deck prints the code it found in each phase and fails when it is
 `let x = (a > b)` in a `.control` block is read as an output redirect. The comparison is
 written `gt`.
 
+### CI over its CPU budget
+The whole-circuit runs took 121 CPU minutes on a quiet 8-core machine, before the drawn array,
+the mismatch row and the logic, so a 2-core machine could not finish CI within two hours. Each
+run starts from power-on, so the fix was fewer and shorter runs with the same measures. Both
+word delays of `code_change` now run in one transient (the first six words 0.2 ns after the
+rising edge, the last six 20 ns), which halves that bench. The gain row fits slope and offset to
+two levels (90% and 68% of full scale) and the gain step to two samples of each code, with
+mirrored magnitudes. The settling deck steps at 1 ns at most in place of 0.2 ns, because the
+timestep control resolves the edges anyway. The function fault is aimed at the typical-corner
+function row. The changes moved no figure by more than the run-to-run spread of the measure:
+settling at tt 171.43 ns against 171.35 ns, the 191 to 192 step at ss_cold 0.0915 dB against
+0.0909 dB, and the gain error at code 255 at tt -0.0188 dB against -0.0187 dB (schematic,
+`signoff sim` of each bench before and after).
+
 ## Op-amps
 
 ### Open-loop gain of 55 to 65 dB
