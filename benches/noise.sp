@@ -27,9 +27,9 @@ Vcode hi 0 {vddd}
 * signal path as in doolga_core
 xbias vdda 0 pd vbp vbpc vbn vbnc vcmi bias
 xcs vdda vddd 0 inp inn vcm vcmi csp csn cop con hi hi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b coarse_stage
-xopc vdda 0 csn csp cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b opamp_coarse
+xopc vdda 0 csn csp cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b pd opamp_coarse
 xfa vdda vddd 0 cop con outp outn vcm vcmi fsp fsn hi hi hi hi hi hi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b fine_array
-xopf vdda 0 fsn fsp outp outn vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b opamp_fine
+xopf vdda 0 fsn fsp outp outn vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b pd opamp_fine
 
 * next stage in p1
 xsw_pn outp ph1 adc_p 0 sg13_lv_nmos w=4u l=0.13u

@@ -83,12 +83,12 @@ VDCP csp camn dc 0 ac {dmv}
 VDCN csn camp dc 0 ac {-dmv}
 IDCP 0 csp dc 0 ac {dmi}
 IDCN 0 csn dc 0 ac {-dmi}
-Xcoarse vdda 0 camp camn cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b opamp_coarse
+Xcoarse vdda 0 camp camn cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b pd opamp_coarse
 
 * coarse op-amp core, common-mode probe at the CMFB node
 * The core copy has the CMFB loop open between its sense capacitors and sink gates.
 XNC2 ksp ksn kop kon cinp cinn vcmi vcm ph1 ph1b ph2 ph2b vdda 0 stability_coarse
-Xkcore vdda 0 ksn ksp kop kon vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b kcms kcmc opamp_coarse_core
+Xkcore vdda 0 ksn ksp kop kon vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b kcms kcmc pd opamp_coarse_core
 VCC kcms kcmc dc 0 ac {cmv}
 ICC 0 kcms dc 0 ac {cmi}
 
@@ -98,11 +98,11 @@ VDFP fsp famn dc 0 ac {fdmv}
 VDFN fsn famp dc 0 ac {-fdmv}
 IDFP 0 fsp dc 0 ac {fdmi}
 IDFN 0 fsn dc 0 ac {-fdmi}
-Xfine vdda 0 famp famn fop fon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b opamp_fine
+Xfine vdda 0 famp famn fop fon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b pd opamp_fine
 
 * fine op-amp core, common-mode probe at the CMFB node
 XNF2 gsp gsn gop gon kop kon vcmi vcm ph1 ph1b ph2 ph2b vdda 0 stability_fine
-Xgcore vdda 0 gsn gsp gop gon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b gcms gcmc opamp_fine_core
+Xgcore vdda 0 gsn gsp gop gon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b gcms gcmc pd opamp_fine_core
 VGC gcms gcmc dc 0 ac {fcmv}
 IGC 0 gcms dc 0 ac {fcmi}
 

@@ -9,8 +9,8 @@ Doolga bias start-up
 VDDA1 vdda1 0 pwl(0 0 {tramp} {vdd})
 VPD1 pd1 0 0
 Xbias1 vdda1 0 pd1 vbp1 vbpc1 vbn1 vbnc1 vcmi1 bias
-Xcoarse1 vdda1 0 vcmi1 vcmi1 cop1 con1 vcm1 vbp1 vbpc1 vbn1 vbnc1 vdda1 vdda1 0 0 vdda1 opamp_coarse
-Xfine1 vdda1 0 vcmi1 vcmi1 fop1 fon1 vcm1 vbp1 vbpc1 vbn1 vbnc1 vdda1 0 vdda1 vdda1 0 opamp_fine
+Xcoarse1 vdda1 0 vcmi1 vcmi1 cop1 con1 vcm1 vbp1 vbpc1 vbn1 vbnc1 vdda1 vdda1 0 0 vdda1 pd1 opamp_coarse
+Xfine1 vdda1 0 vcmi1 vcmi1 fop1 fon1 vcm1 vbp1 vbpc1 vbn1 vbnc1 vdda1 0 vdda1 vdda1 0 pd1 opamp_fine
 ECM1 vcm1 0 vol='v(vdda1)/2'
 XCS1 vcmi1 vcm1 cap_cmim w=36u l=36u  $ 2 pF of summing nodes on VCMI
 XMI1 md1 xbias1.ng 0 0 sg13_lv_nmos w=4u l=2u ng=1  $ a quarter of XMN1
@@ -21,8 +21,8 @@ VMI1 md1x md1 0
 VDDA2 vdda2 0 {vdd}
 VPD2 pd2 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
 Xbias2 vdda2 0 pd2 vbp2 vbpc2 vbn2 vbnc2 vcmi2 bias
-Xcoarse2 vdda2 0 vcmi2 vcmi2 cop2 con2 vcm2 vbp2 vbpc2 vbn2 vbnc2 vdda2 vdda2 0 0 vdda2 opamp_coarse
-Xfine2 vdda2 0 vcmi2 vcmi2 fop2 fon2 vcm2 vbp2 vbpc2 vbn2 vbnc2 vdda2 0 vdda2 vdda2 0 opamp_fine
+Xcoarse2 vdda2 0 vcmi2 vcmi2 cop2 con2 vcm2 vbp2 vbpc2 vbn2 vbnc2 vdda2 vdda2 0 0 vdda2 pd2 opamp_coarse
+Xfine2 vdda2 0 vcmi2 vcmi2 fop2 fon2 vcm2 vbp2 vbpc2 vbn2 vbnc2 vdda2 0 vdda2 vdda2 0 pd2 opamp_fine
 ECM2 vcm2 0 vol='v(vdda2)/2'
 XCS2 vcmi2 vcm2 cap_cmim w=36u l=36u  $ 2 pF of summing nodes on VCMI
 XMI2 md2 xbias2.ng 0 0 sg13_lv_nmos w=4u l=2u ng=1  $ a quarter of XMN1

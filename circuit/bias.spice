@@ -24,40 +24,42 @@ XMPB2 VBN pg VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 m=2  $ as XMPB1
 
 * NMOS cascode reference
 XMD gr gr VBNC VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ gm/ID 18 (doc/gmid), as XMC
-XRC VBNC VSS VSS rppd w=0.5u l=138u  $ 72 kOhm, VBNC 0.18 V at 2.5 uA
+XRC VBNC VSS VSS rppd w=0.5u l=161u  $ 72 kOhm, VBNC 0.18 V at 2.5 uA
 XCC VBNC VSS cap_cmim w=10u l=10u  $ 150 fF against booster kickback
 
 * NMOS sink replica
 XMC VBN gr dr VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ holds dr at VBNC
-XMR dr VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ sink unit, gm/ID 23 (doc/gmid)
+XMR dr VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ sink unit, gm/ID 23 (doc/gmid)
 
 * PMOS cascode reference
 XRP VDDA VBPC VSS rppd w=0.5u l=131u  $ 68 kOhm, 0.17 V at 2.5 uA
 XCP VDDA VBPC cap_cmim w=10u l=10u  $ 150 fF to VDDA
 XMPD pc pc VBPC VDDA sg13_lv_pmos w=5u l=1u ng=1  $ as XMPC
 XMC2 pc gr d2 VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ as XMC
-XMR2 d2 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ sink unit
+XMR2 d2 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ sink unit
 
 * PMOS source replica
 XMPR dp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1  $ source unit, gm/ID 14 (doc/gmid)
 XMPC VBP pc dp VDDA sg13_lv_pmos w=5u l=1u ng=1  $ holds dp at VBPC
 XMC1 VBP gr d1 VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ as XMC
-XMR1 d1 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ sink unit
+XMR1 d1 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ sink unit
 
 * input common-mode reference
-XRV VDDA sv VSS rppd w=0.5u l=230u  $ 120 kOhm, tail headroom 0.3 V at 2.5 uA
+XMVS rv PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ opens the VCMI reference in power-down
+XRV rv sv VSS rppd w=0.5u l=230u  $ 120 kOhm, tail headroom 0.3 V at 2.5 uA
 XMV vr vr sv sv sg13_lv_pmos w=5u l=0.15u ng=1  $ op-amp input density, 0.5 uA/um
 XMC3 vr gr d3 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=2  $ as XMC, 5 uA
-XMR3 d3 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=2  $ two sink units
+XMR3 d3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2  $ two sink units
 
 * level shift up by one follower VGS
 XMPS vg VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1  $ source unit
 XMS vg vg vr VSS sg13_lv_nmos w=2u l=1u ng=1  $ half of XMF, long against DIBL
 
 * VCMI follower and decoupling
-XMF VDDA vg VCMI VSS sg13_lv_nmos w=4u l=1u ng=1  $ 5 uA, about 12 kOhm out
+XMFS fd PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ opens the follower in power-down
+XMF fd vg VCMI VSS sg13_lv_nmos w=4u l=1u ng=1  $ 5 uA, about 12 kOhm out
 XMC4 VCMI gr d4 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=2  $ as XMC, 5 uA
-XMR4 d4 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=2  $ two sink units
+XMR4 d4 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2  $ two sink units
 XCV VCMI VSS cap_cmim w=50u l=50u  $ 3.8 pF, 45 ns with the follower
 
 * power-down clamps

@@ -8,11 +8,11 @@ xclk VDDD VSS CLK PD p1 p1b p1a p1ab p2 p2b p2a p2ab clkgen
 
 * coarse stage, samples in p1
 xcs VDDA VDDD VSS INP INN VCM vcmi csp csn cop con G7 G6 p1 p1b p1a p1ab p2 p2b p2a p2ab coarse_stage
-xopc VDDA VSS csn csp cop con VCM vbp vbpc vbn vbnc PRE p1 p1b p2 p2b opamp_coarse
+xopc VDDA VSS csn csp cop con VCM vbp vbpc vbn vbnc PRE p1 p1b p2 p2b PD opamp_coarse
 
 * fine stage, samples in p2
 xfa VDDA VDDD VSS cop con OUTP OUTN VCM vcmi fsp fsn G5 G4 G3 G2 G1 G0 p1 p1b p1a p1ab p2 p2b p2a p2ab fine_array
-xopf VDDA VSS fsn fsp OUTP OUTN VCM vbp vbpc vbn vbnc PRE p2 p2b p1 p1b opamp_fine
+xopf VDDA VSS fsn fsp OUTP OUTN VCM vbp vbpc vbn vbnc PRE p2 p2b p1 p1b PD opamp_fine
 
 * estimated wire loads
 * Summing nodes are short top-plate runs next to the op-amp inputs.

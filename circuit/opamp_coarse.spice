@@ -4,47 +4,48 @@
 * The input pair has its body on VDDA, which lifts its source node and leaves XM2 enough
 * VSD to drive the cascode gate at ss_hot.
 .subckt opamp_coarse_boostn VDDA VSS INM REF OUT VBP
-XMT bt VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1  $ one source unit, 2.8 uA
-XM1 bd REF bt VDDA sg13_lv_pmos w=4u l=2u ng=1  $ gm/ID 13 (doc/gmid), long for gain
-XM2 OUT INM bt VDDA sg13_lv_pmos w=4u l=2u ng=1  $ as XM1
-XM3 bd bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1  $ long for output resistance
-XM4 OUT bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1  $ as XM3
+XMT bt VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=3  $ three source units, 8 uA
+XM1 bd REF bt VDDA sg13_lv_pmos w=6u l=1u ng=1  $ gm/ID 13 (doc/gmid)
+XM2 OUT INM bt VDDA sg13_lv_pmos w=6u l=1u ng=1  $ as XM1
+XM3 bd bd VSS VSS sg13_lv_nmos w=3u l=4u ng=1  $ long for output resistance
+XM4 OUT bd VSS VSS sg13_lv_nmos w=3u l=4u ng=1  $ as XM3
 .ends opamp_coarse_boostn
 
 * PMOS cascode booster
-.subckt opamp_coarse_boostp VDDA VSS INM REF OUT VBN
-XMT bt VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1  $ half a sink unit, 2 uA
+.subckt opamp_coarse_boostp VDDA VSS INM REF OUT VBN PDB
+XMT bt VBN sx VSS sg13_lv_nmos w=0.5u l=2u ng=1  $ half a sink unit, 2 uA
 XM1 da INM bt VSS sg13_lv_nmos w=1u l=1u ng=1  $ narrow, keeps bt below da
 XM2 db REF bt VSS sg13_lv_nmos w=1u l=1u ng=1  $ as XM1
 XM3 da da VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ gm/ID 18 (doc/gmid), low VSG
 XM4 dc da VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
 XM5 db db VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
 XM6 OUT db VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
-XM7 dc dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 11, long for gain
-XM8 OUT dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ as XM7
+XM7 dc dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 11, long for gain
+XM8 OUT dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ as XM7
+XMW sx PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ opens the booster in power-down, a few mV
 .ends opamp_coarse_boostp
 
 * amplifier with the CMFB loop open
 * CMS (sense capacitors) and CMC (CMFB sink gates) are joined in opamp_coarse below. They
 * are separate here so that the stability testbench can break the common-mode loop.
-.subckt opamp_coarse_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC
+.subckt opamp_coarse_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC PD
 
 * input pair and tail
-XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=47  $ 47 source units, 127 uA
-XM1 xn INP tail tail sg13_lv_pmos w=110u l=0.15u ng=22  $ gm/ID 23 at 0.58 uA/um (doc/gmid), gm 1.45 mS
-XM2 xp INN tail tail sg13_lv_pmos w=110u l=0.15u ng=22  $ as XM1
+XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=58  $ 47 source units, 127 uA
+XM1 xn INP tail tail sg13_lv_pmos w=100u l=0.2u ng=20  $ gm/ID 23 at 0.58 uA/um (doc/gmid), gm 1.45 mS
+XM2 xp INN tail tail sg13_lv_pmos w=100u l=0.2u ng=20  $ as XM1
 
 * folding sinks
 * Only a quarter of each sink follows the CMFB node. This keeps the common-mode loop
 * gain low enough for the sampling phase, where the shorted outputs carry no load.
-XMSP xp VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=29  $ 29 sink units, gm/ID 23 (doc/gmid)
-XMSN xn VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=29  $ as XMSP
-XMFP xp CMC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=9  $ 9 sink units under CMFB
-XMFN xn CMC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=9  $ as XMFP
+XMSP xp VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=33  $ 29 sink units, gm/ID 23 (doc/gmid)
+XMSN xn VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=33  $ as XMSP
+XMFP xp CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=11  $ 9 sink units under CMFB
+XMFN xn CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=11  $ as XMFP
 
 * boosted NMOS cascodes
-XMCP OUTP gp xp VSS sg13_lv_nmos w=30u l=0.5u ng=3  $ gm/ID 20 at 37 uA (doc/gmid)
-XMCN OUTN gn xn VSS sg13_lv_nmos w=30u l=0.5u ng=3  $ as XMCP
+XMCP OUTP gp xp VSS sg13_lv_nmos w=45u l=0.5u ng=5  $ gm/ID 20 at 37 uA (doc/gmid)
+XMCN OUTN gn xn VSS sg13_lv_nmos w=45u l=0.5u ng=5  $ as XMCP
 XBP VDDA VSS xp VBNC gp VBP opamp_coarse_boostn
 XBN VDDA VSS xn VBNC gn VBP opamp_coarse_boostn
 
@@ -53,8 +54,8 @@ XMTP yp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ 14 source units, 37 uA
 XMTN yn VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ as XMTP
 XMKP OUTP hp yp VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ gm/ID 18 (doc/gmid)
 XMKN OUTN hn yn VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ as XMKP
-XQP VDDA VSS yp VBPC hp VBN opamp_coarse_boostp
-XQN VDDA VSS yn VBPC hn VBN opamp_coarse_boostp
+XQP VDDA VSS yp VBPC hp VBN pdb opamp_coarse_boostp
+XQN VDDA VSS yn VBPC hn VBN pdb opamp_coarse_boostp
 
 * common-mode sense
 XCCP OUTP CMS cap_cmim w=6.8u l=6.8u  $ 70 fF, small against the 1.9 pF load
@@ -85,16 +86,34 @@ XMS1 OUTP PS OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ about 2 kOhm at tt
 XMS2 OUTP PSB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1  $ twice XMS1
 
 * preset
+* The outputs are tied to VCM only while PRE is high and PD is low. In power-down the
+* outputs float, so that no path runs from VCM through the off cascodes and sinks.
 XMI1 preb PRE VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum inverter
 XMI2 preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum inverter
-XMP1 OUTP PRE VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ about 5 kOhm at tt
-XMP2 OUTP preb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ twice XMP1
-XMP3 OUTN PRE VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ as XMP1
-XMP4 OUTN preb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMP2
+XMI3 pdb PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum inverter
+XMI4 pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum inverter
+XMG1 pon1 preb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ NOR of preb and PD
+XMG2 pon PD pon1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMG1
+XMG3 pon preb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMG4 pon PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMG5 ponb pon VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum inverter
+XMG6 ponb pon VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum inverter
+XMP1 OUTP pon VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ about 5 kOhm at tt
+XMP2 OUTP ponb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ twice XMP1
+XMP3 OUTN pon VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ as XMP1
+XMP4 OUTN ponb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMP2
 XMP5 CMS PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ VBN is low, NMOS alone
+
+* power-down clamps on the boosted cascode gates
+* With the cascodes off as well as the sinks and sources, every path from VCM or the
+* outputs to a rail crosses two off devices.
+XMZ1 gp PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum clamp
+XMZ2 gn PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMZ1
+XMZ3 hp pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum clamp
+XMZ4 hn pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ as XMZ3
 
 .ends opamp_coarse_core
 
-.subckt opamp_coarse VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB
-Xcore VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB cmfb cmfb opamp_coarse_core
+.subckt opamp_coarse VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB PD
+Xcore VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB cmfb cmfb PD opamp_coarse_core
 .ends opamp_coarse

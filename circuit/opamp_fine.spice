@@ -12,22 +12,23 @@ XM4 OUT bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1  $ as XM3
 .ends opamp_fine_boostn
 
 * PMOS cascode booster
-.subckt opamp_fine_boostp VDDA VSS INM REF OUT VBN
-XMT bt VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1  $ quarter of a sink unit, 0.8 uA
+.subckt opamp_fine_boostp VDDA VSS INM REF OUT VBN PDB
+XMT bt VBN sx VSS sg13_lv_nmos w=0.25u l=2u ng=1  $ quarter of a sink unit, 0.8 uA
 XM1 da INM bt VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ narrow, keeps bt below da
 XM2 db REF bt VSS sg13_lv_nmos w=0.5u l=1u ng=1  $ as XM1
 XM3 da da VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ gm/ID 19 (doc/gmid), low VSG
 XM4 dc da VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
 XM5 db db VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
 XM6 OUT db VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
-XM7 dc dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 15, long for gain
-XM8 OUT dc VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ as XM7
+XM7 dc dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 15, long for gain
+XM8 OUT dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ as XM7
+XMW sx PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ opens the booster in power-down, a few mV
 .ends opamp_fine_boostp
 
 * amplifier with the CMFB loop open
 * CMS (sense capacitors) and CMC (CMFB sink gates) are joined in opamp_fine below. They
 * are separate here so that the stability testbench can break the common-mode loop.
-.subckt opamp_fine_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC
+.subckt opamp_fine_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC PD
 
 * input pair and tail
 XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ 14 source units, 38 uA
@@ -37,14 +38,14 @@ XM2 xp INN tail tail sg13_lv_pmos w=35u l=0.15u ng=7  $ as XM1
 * folding sinks
 * Only a quarter of each sink follows the CMFB node. This keeps the common-mode loop
 * gain low enough for the sampling phase, where the shorted outputs carry no load.
-XMSP xp VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=10  $ 10 sink units, gm/ID 23 (doc/gmid)
-XMSN xn VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=10  $ as XMSP
-XMFP xp CMC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=3  $ 3 sink units under CMFB
-XMFN xn CMC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=3  $ as XMFP
+XMSP xp VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10  $ 10 sink units, gm/ID 23 (doc/gmid)
+XMSN xn VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10  $ as XMSP
+XMFP xp CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=3  $ 3 sink units under CMFB
+XMFN xn CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=3  $ as XMFP
 
 * boosted NMOS cascodes
-XMCP OUTP gp xp VSS sg13_lv_nmos w=10u l=0.5u ng=1  $ gm/ID 20 at 13 uA (doc/gmid)
-XMCN OUTN gn xn VSS sg13_lv_nmos w=10u l=0.5u ng=1  $ as XMCP
+XMCP OUTP gp xp VSS sg13_lv_nmos w=15u l=0.5u ng=2  $ gm/ID 20 at 13 uA (doc/gmid)
+XMCN OUTN gn xn VSS sg13_lv_nmos w=15u l=0.5u ng=2  $ as XMCP
 XBP VDDA VSS xp VBNC gp VBP opamp_fine_boostn
 XBN VDDA VSS xn VBNC gn VBP opamp_fine_boostn
 
@@ -53,8 +54,8 @@ XMTP yp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=5  $ 5 source units, 13 uA
 XMTN yn VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=5  $ as XMTP
 XMKP OUTP hp yp VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=5  $ gm/ID 18 (doc/gmid)
 XMKN OUTN hn yn VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=5  $ as XMKP
-XQP VDDA VSS yp VBPC hp VBN opamp_fine_boostp
-XQN VDDA VSS yn VBPC hn VBN opamp_fine_boostp
+XQP VDDA VSS yp VBPC hp VBN pdb opamp_fine_boostp
+XQN VDDA VSS yn VBPC hn VBN pdb opamp_fine_boostp
 
 * common-mode sense
 XCCP OUTP CMS cap_cmim w=5.8u l=5.8u  $ 50 fF, small against the 2.5 pF load
@@ -85,16 +86,34 @@ XMS1 OUTP PS OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ about 2 kOhm at tt
 XMS2 OUTP PSB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1  $ twice XMS1
 
 * preset
+* The outputs are tied to VCM only while PRE is high and PD is low. In power-down the
+* outputs float, so that no path runs from VCM through the off cascodes and sinks.
 XMI1 preb PRE VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum inverter
 XMI2 preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum inverter
-XMP1 OUTP PRE VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ about 5 kOhm at tt
-XMP2 OUTP preb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ twice XMP1
-XMP3 OUTN PRE VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ as XMP1
-XMP4 OUTN preb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMP2
+XMI3 pdb PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum inverter
+XMI4 pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum inverter
+XMG1 pon1 preb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ NOR of preb and PD
+XMG2 pon PD pon1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMG1
+XMG3 pon preb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMG4 pon PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
+XMG5 ponb pon VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum inverter
+XMG6 ponb pon VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum inverter
+XMP1 OUTP pon VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ about 5 kOhm at tt
+XMP2 OUTP ponb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ twice XMP1
+XMP3 OUTN pon VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ as XMP1
+XMP4 OUTN ponb VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMP2
 XMP5 CMS PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ VBN is low, NMOS alone
+
+* power-down clamps on the boosted cascode gates
+* With the cascodes off as well as the sinks and sources, every path from VCM or the
+* outputs to a rail crosses two off devices.
+XMZ1 gp PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum clamp
+XMZ2 gn PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as XMZ1
+XMZ3 hp pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ minimum clamp
+XMZ4 hn pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  $ as XMZ3
 
 .ends opamp_fine_core
 
-.subckt opamp_fine VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB
-Xcore VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB cmfb cmfb opamp_fine_core
+.subckt opamp_fine VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB PD
+Xcore VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB cmfb cmfb PD opamp_fine_core
 .ends opamp_fine

@@ -14,8 +14,8 @@ CCM vcm 0 10p
 Xbias vddb 0 pd vbp vbpc vbn vbnc vcmi bias
 
 * clock stopped with p1 high, summing nodes on VCMI
-Xcoarse vddc 0 vcmi vcmi cop con vcm vbp vbpc vbn vbnc pre hi lo lo hi opamp_coarse
-Xfine vddf 0 vcmi vcmi fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo opamp_fine
+Xcoarse vddc 0 vcmi vcmi cop con vcm vbp vbpc vbn vbnc pre hi lo lo hi pd opamp_coarse
+Xfine vddf 0 vcmi vcmi fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo pd opamp_fine
 
 .control
 set num_threads=1

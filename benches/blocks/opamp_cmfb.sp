@@ -81,11 +81,11 @@ RINN cinr cinn 1k
 
 * coarse stage and op-amp
 XNC csp csn cop con cinp cinn vcmi ph1 ph1b ph2 ph2b vdda 0 cmfb_coarse
-Xcoarse vdda 0 csn csp cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b opamp_coarse
+Xcoarse vdda 0 csn csp cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b pd opamp_coarse
 
 * fine stage and op-amp
 XNF fsp fsn fop fon cop con vcmi vcm ph1 ph1b ph2 ph2b vdda 0 cmfb_fine
-Xfine vdda 0 fsn fsp fop fon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b opamp_fine
+Xfine vdda 0 fsn fsp fop fon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b pd opamp_fine
 
 .nodeset v(xbias.ng)=0.3 v(xbias.pg)=0.75
 

@@ -15,7 +15,7 @@ VT vt 0 0
 ECX cx 0 vol='v(vt) - (v(cop)-v(con))'
 ECP cip 0 vol='v(vcmi) + v(cx)/2'
 ECN cin 0 vol='v(vcmi) - v(cx)/2'
-Xcoarse vdda 0 cip cin cop con vcm vbp vbpc vbn vbnc pre lo hi hi lo opamp_coarse
+Xcoarse vdda 0 cip cin cop con vcm vbp vbpc vbn vbnc pre lo hi hi lo pd opamp_coarse
 ECCM ccd 0 vol='v(vbn) + (v(cop)+v(con))/2 - v(vcm)'
 LCCM ccd xcoarse.cmfb 1
 
@@ -23,7 +23,7 @@ LCCM ccd xcoarse.cmfb 1
 EFX fx 0 vol='v(vt) - (v(fop)-v(fon))'
 EFP fip 0 vol='v(vcmi) + v(fx)/2'
 EFN fin 0 vol='v(vcmi) - v(fx)/2'
-Xfine vdda 0 fip fin fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo opamp_fine
+Xfine vdda 0 fip fin fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo pd opamp_fine
 EFCM fcd 0 vol='v(vbn) + (v(fop)+v(fon))/2 - v(vcm)'
 LFCM fcd xfine.cmfb 1
 

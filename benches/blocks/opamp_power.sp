@@ -14,14 +14,14 @@ Xbias vddb 0 pd vbp vbpc vbn vbnc vcmi bias
 * coarse op-amp in its hold phase, outputs servoed to VCM
 ECP cip 0 vol='v(vcmi) - (v(cop)-v(con))/2'
 ECN cin 0 vol='v(vcmi) + (v(cop)-v(con))/2'
-Xcoarse vddc 0 cip cin cop con vcm vbp vbpc vbn vbnc pre lo hi hi lo opamp_coarse
+Xcoarse vddc 0 cip cin cop con vcm vbp vbpc vbn vbnc pre lo hi hi lo pd opamp_coarse
 ECCM ccd 0 vol='v(vbn) + (v(cop)+v(con))/2 - v(vcm)'
 LCCM ccd xcoarse.cmfb 1e12
 
 * fine op-amp in its hold phase, outputs servoed to VCM
 EFP fip 0 vol='v(vcmi) - (v(fop)-v(fon))/2'
 EFN fin 0 vol='v(vcmi) + (v(fop)-v(fon))/2'
-Xfine vddf 0 fip fin fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo opamp_fine
+Xfine vddf 0 fip fin fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo pd opamp_fine
 EFCM fcd 0 vol='v(vbn) + (v(fop)+v(fon))/2 - v(vcm)'
 LFCM fcd xfine.cmfb 1e12
 

@@ -86,7 +86,7 @@ VDCP csp camn dc 0 ac {dmv}
 VDCN csn camp dc 0 ac {-dmv}
 IDCP 0 csp dc 0 ac {dmi}
 IDCN 0 csn dc 0 ac {-dmi}
-Xcoarse vdda 0 camp camn cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b opamp_coarse
+Xcoarse vdda 0 camp camn cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b pd opamp_coarse
 
 * fine op-amp
 XNF fsp fsn fop fon cop con vcmi vcm ph1 ph1b ph2 ph2b vdda 0 settle_fine
@@ -94,7 +94,7 @@ VDFP fsp famn dc 0 ac {fdmv}
 VDFN fsn famp dc 0 ac {-fdmv}
 IDFP 0 fsp dc 0 ac {fdmi}
 IDFN 0 fsn dc 0 ac {-fdmi}
-Xfine vdda 0 famp famn fop fon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b opamp_fine
+Xfine vdda 0 famp famn fop fon vcm vbp vbpc vbn vbnc pre ph2 ph2b ph1 ph1b pd opamp_fine
 
 * DC servos for the floating nodes, open above a few hertz
 ECSP csd 0 vol='v(vcmi) + (v(cop)-v(con))/2'
