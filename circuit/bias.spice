@@ -24,12 +24,12 @@ XMPB2 VBN pg VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 m=2  $ as XMPB1
 
 * NMOS cascode reference
 XMD gr gr VBNC VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ gm/ID 18 (doc/gmid), as XMC
-XRC VBNC VSS VSS rppd w=0.5u l=161u  $ 72 kOhm, VBNC 0.18 V at 2.5 uA
+XRC VBNC VSS VSS rppd w=0.5u l=161u  $ 84 kOhm, VBNC 0.21 V at 2.5 uA, the sink unit VDS
 XCC VBNC VSS cap_cmim w=10u l=10u  $ 150 fF against booster kickback
 
 * NMOS sink replica
 XMC VBN gr dr VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ holds dr at VBNC
-XMR dr VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ sink unit, gm/ID 23 (doc/gmid)
+XMR dr VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ sink unit, gm/ID 10 (doc/gmid)
 
 * PMOS cascode reference
 XRP VDDA VBPC VSS rppd w=0.5u l=131u  $ 68 kOhm, 0.17 V at 2.5 uA
@@ -46,7 +46,7 @@ XMR1 d1 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ sink unit
 
 * input common-mode reference
 XMVS rv PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1  $ opens the VCMI reference in power-down
-XRV rv sv VSS rppd w=0.5u l=230u  $ 120 kOhm, tail headroom 0.3 V at 2.5 uA
+XRV rv sv VSS rppd w=0.5u l=307u  $ 160 kOhm, tail headroom 0.4 V at 2.5 uA
 XMV vr vr sv sv sg13_lv_pmos w=5u l=0.15u ng=1  $ op-amp input density, 0.5 uA/um
 XMC3 vr gr d3 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=2  $ as XMC, 5 uA
 XMR3 d3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2  $ two sink units

@@ -4,23 +4,23 @@
 * The input pair has its body on VDDA, which lifts its source node and leaves XM2 enough
 * VSD to drive the cascode gate at ss_hot.
 .subckt opamp_coarse_boostn VDDA VSS INM REF OUT VBP
-XMT bt VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=3  $ three source units, 8 uA
-XM1 bd REF bt VDDA sg13_lv_pmos w=6u l=1u ng=1  $ gm/ID 13 (doc/gmid)
+XMT bt VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=3  $ three source units, 8 uA, for a fast booster
+XM1 bd REF bt VDDA sg13_lv_pmos w=6u l=1u ng=1  $ gm/ID 13 (doc/gmid), small gate on the fold node
 XM2 OUT INM bt VDDA sg13_lv_pmos w=6u l=1u ng=1  $ as XM1
-XM3 bd bd VSS VSS sg13_lv_nmos w=3u l=4u ng=1  $ long for output resistance
+XM3 bd bd VSS VSS sg13_lv_nmos w=3u l=4u ng=1  $ gm/ID 10, long for output resistance
 XM4 OUT bd VSS VSS sg13_lv_nmos w=3u l=4u ng=1  $ as XM3
 .ends opamp_coarse_boostn
 
 * PMOS cascode booster
 .subckt opamp_coarse_boostp VDDA VSS INM REF OUT VBN PDB
-XMT bt VBN sx VSS sg13_lv_nmos w=0.5u l=2u ng=1  $ half a sink unit, 2 uA
+XMT bt VBN sx VSS sg13_lv_nmos w=0.5u l=2u ng=1  $ half a sink unit, 1.4 uA
 XM1 da INM bt VSS sg13_lv_nmos w=1u l=1u ng=1  $ narrow, keeps bt below da
 XM2 db REF bt VSS sg13_lv_nmos w=1u l=1u ng=1  $ as XM1
 XM3 da da VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ gm/ID 18 (doc/gmid), low VSG
 XM4 dc da VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
 XM5 db db VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
 XM6 OUT db VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1  $ as XM3
-XM7 dc dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 11, long for gain
+XM7 dc dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 16, long for gain
 XM8 OUT dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ as XM7
 XMW sx PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ opens the booster in power-down, a few mV
 .ends opamp_coarse_boostp
@@ -31,26 +31,28 @@ XMW sx PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ opens the booster in power-
 .subckt opamp_coarse_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC PD
 
 * input pair and tail
-XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=58  $ 47 source units, 127 uA
-XM1 xn INP tail tail sg13_lv_pmos w=100u l=0.2u ng=20  $ gm/ID 23 at 0.58 uA/um (doc/gmid), gm 1.45 mS
+XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=70  $ 70 source units, 183 uA
+XM1 xn INP tail tail sg13_lv_pmos w=100u l=0.2u ng=20  $ gm/ID 20 at 0.76 uA/um (doc/gmid), gm 1.55 mS
 XM2 xp INN tail tail sg13_lv_pmos w=100u l=0.2u ng=20  $ as XM1
 
 * folding sinks
 * Only a quarter of each sink follows the CMFB node. This keeps the common-mode loop
 * gain low enough for the sampling phase, where the shorted outputs carry no load.
-XMSP xp VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=33  $ 29 sink units, gm/ID 23 (doc/gmid)
-XMSN xn VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=33  $ as XMSP
-XMFP xp CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=11  $ 9 sink units under CMFB
-XMFN xn CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=11  $ as XMFP
+* The sink unit is long and narrow (gm/ID 10, strong inversion), so that the sinks add
+* less noise than the input pair. It needs about 0.19 V of VDS, which VBNC gives.
+XMSP xp VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=37  $ 37 sink units, gm/ID 10 (doc/gmid)
+XMSN xn VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=37  $ as XMSP
+XMFP xp CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=12  $ 12 sink units under CMFB
+XMFN xn CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=12  $ as XMFP
 
 * boosted NMOS cascodes
-XMCP OUTP gp xp VSS sg13_lv_nmos w=45u l=0.5u ng=5  $ gm/ID 20 at 37 uA (doc/gmid)
+XMCP OUTP gp xp VSS sg13_lv_nmos w=45u l=0.5u ng=5  $ gm/ID 22 at 36 uA (doc/gmid), wide for swing
 XMCN OUTN gn xn VSS sg13_lv_nmos w=45u l=0.5u ng=5  $ as XMCP
 XBP VDDA VSS xp VBNC gp VBP opamp_coarse_boostn
 XBN VDDA VSS xn VBNC gn VBP opamp_coarse_boostn
 
 * PMOS sources and boosted cascodes
-XMTP yp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ 14 source units, 37 uA
+XMTP yp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ 14 source units, 36 uA
 XMTN yn VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ as XMTP
 XMKP OUTP hp yp VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ gm/ID 18 (doc/gmid)
 XMKN OUTN hn yn VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ as XMKP

@@ -20,7 +20,7 @@ XM3 da da VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ gm/ID 19 (doc/gmid), low VS
 XM4 dc da VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
 XM5 db db VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
 XM6 OUT db VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1  $ as XM3
-XM7 dc dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 15, long for gain
+XM7 dc dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ gm/ID 20, long for gain
 XM8 OUT dc sx VSS sg13_lv_nmos w=1u l=2u ng=1  $ as XM7
 XMW sx PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ opens the booster in power-down, a few mV
 .ends opamp_fine_boostp
@@ -38,13 +38,13 @@ XM2 xp INN tail tail sg13_lv_pmos w=35u l=0.15u ng=7  $ as XM1
 * folding sinks
 * Only a quarter of each sink follows the CMFB node. This keeps the common-mode loop
 * gain low enough for the sampling phase, where the shorted outputs carry no load.
-XMSP xp VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10  $ 10 sink units, gm/ID 23 (doc/gmid)
+XMSP xp VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10  $ 10 sink units, gm/ID 10 (doc/gmid)
 XMSN xn VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10  $ as XMSP
 XMFP xp CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=3  $ 3 sink units under CMFB
 XMFN xn CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=3  $ as XMFP
 
 * boosted NMOS cascodes
-XMCP OUTP gp xp VSS sg13_lv_nmos w=15u l=0.5u ng=2  $ gm/ID 20 at 13 uA (doc/gmid)
+XMCP OUTP gp xp VSS sg13_lv_nmos w=15u l=0.5u ng=2  $ gm/ID 22 at 13 uA (doc/gmid), wide for swing
 XMCN OUTN gn xn VSS sg13_lv_nmos w=15u l=0.5u ng=2  $ as XMCP
 XBP VDDA VSS xp VBNC gp VBP opamp_fine_boostn
 XBN VDDA VSS xn VBNC gn VBP opamp_fine_boostn

@@ -55,6 +55,47 @@ fault.
 The tail went from 44 to 47 units, the input length from 0.2 to 0.15 um, and the CMFB
 capacitors from 100 to 70 fF.
 
+### 0.92 uA from the VCM pin in power-down
+With PD and PRE high at ff_hot, 0.92 uA flowed from VCM through the output preset switches
+into the op-amp outputs and down through the NMOS cascodes, whose boosted gates floated, and
+the sinks with their gates at 0 V (`blk_bias_pd`). The preset now closes only for PRE and not
+PD (a NOR of PRE inverted and PD), so the outputs float in power-down, and the boosted cascode
+gates are clamped off (NMOS gates to VSS, PMOS gates to VDDA). The VCM pin now draws 0.006 uA
+at ff_hot. The CMFB capacitor preset stays on PRE alone: it carries no DC current.
+
+### Cascode clamp leaked through the PMOS booster
+Clamping the PMOS cascode gate to VDDA put the booster's output NMOS (XM8, 1u/2u, its gate
+near 0 V) across the supply, and the booster tails (from VBN at 0 V) leaked too: the op-amps
+drew 0.29 uA from VDDA in power-down at ff_hot, more than before. One NMOS switch (XMW, gate
+PD inverted) now opens the sources of the PMOS booster's tail and output mirror, so each of
+those paths has two off devices in series. Bias and op-amps draw 0.18 uA from VDDA in
+power-down at ff_hot, from 0.37 uA (`blk_bias_pd`).
+
+### Noise of 114 uV at ff_hot
+The coarse op-amp in its hold phase gave 87.5 uV of the 114 uV. Its folding sinks ran at
+gm/ID 23 (4u/0.5u units), so they carried more gm than the input pair. The sink unit is now
+1u/2u at gm/ID 10, with VBNC raised from 0.18 to 0.21 V for its VDS (0.19 V of saturation
+voltage). A per-device breakdown of the `.noise` run (pts_per_summary) then showed three
+other parts: the NMOS boosters (whose input gates sit on the fold nodes), the input pair's
+flicker noise, and the shot noise of the input pair's gate current, which the deck
+integrates on the floating summing nodes from 1 kHz (an output density falling as 1/f, about
+7 uV per root hertz at 1.3 kHz). A wider input pair (135u/0.15u) raised the noise, and a
+longer one with the same gate area (100u/0.2u) lowered it. The NMOS booster input pair went
+from 4u/2u to 6u/1u at three times the current, which lowers its noise and the load on the
+fold node. Coarse hold noise is now 61 uV and the total 95 uV at ff_hot (`noise`).
+
+### Coarse phase margin of 51 degrees with a large booster
+A booster input pair of 12u/2u put about 0.2 pF of gate on each fold node. The fold-node pole
+fell and the coarse phase margin dropped to 51 degrees at tt (`stability`). The 6u/1u pair
+gives 73 degrees.
+
+### Gain at the swing edge at ss_hot
+With VBNC at 0.21 V (0.24 V at ss_hot) the NMOS cascodes have about 0.1 V of VDS at the low
+end of the +-0.2 V swing at ss_hot. The cascodes were widened (coarse 30u to 45u, fine 10u to
+15u) to run deeper in weak inversion. The fine op-amp's least incremental gain over the swing
+at ss_hot is 64.8 dB (66.6 dB before), the coarse op-amp's 73.1 dB (69.3 dB before)
+(`blk_opamp_gain`).
+
 ## Bias
 
 ### VCMI took 3 us to recover after power-down
@@ -72,6 +113,12 @@ The block benches give `.nodeset` values for the bias core.
 
 ### A bench node named gnd
 ngspice takes a node named `gnd` as ground. The node was renamed.
+
+### VCMI reference and follower leaked in power-down
+The VCMI follower (XMF, gate clamped to 0 V, source clamped to VSS) leaked 59 nA at ff_hot,
+and the reference branch through XRV and XMV leaked into the clamped level shift. A PMOS
+switch at the follower drain and one at the top of XRV open both in power-down. The bias now
+draws 0.06 uA in power-down at ff_hot, from 0.15 uA.
 
 ## Fine array
 
