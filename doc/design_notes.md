@@ -61,7 +61,8 @@ into the op-amp outputs and down through the NMOS cascodes, whose boosted gates 
 the sinks with their gates at 0 V (`blk_bias_pd`). The preset now closes only for PRE and not
 PD (a NOR of PRE inverted and PD), so the outputs float in power-down, and the boosted cascode
 gates are clamped off (NMOS gates to VSS, PMOS gates to VDDA). The VCM pin now draws 0.006 uA
-at ff_hot. The CMFB capacitor preset stays on PRE alone: it carries no DC current.
+at ff_hot (`blk_bias_pd`), and below 0.001 uA in the whole circuit (`pd` with i(vvcm_pin)
+printed, 0.94 uA before). The CMFB capacitor preset stays on PRE alone: it carries no DC current.
 
 ### Cascode clamp leaked through the PMOS booster
 Clamping the PMOS cascode gate to VDDA put the booster's output NMOS (XM8, 1u/2u, its gate
@@ -82,7 +83,8 @@ integrates on the floating summing nodes from 1 kHz (an output density falling a
 7 uV per root hertz at 1.3 kHz). A wider input pair (135u/0.15u) raised the noise, and a
 longer one with the same gate area (100u/0.2u) lowered it. The NMOS booster input pair went
 from 4u/2u to 6u/1u at three times the current, which lowers its noise and the load on the
-fold node. Coarse hold noise is now 61 uV and the total 95 uV at ff_hot (`noise`).
+fold node. With the tail current of the next entry, coarse hold noise is 60 uV and the
+total 94 uV at ff_hot, at most 94 uV at every corner (`noise`).
 
 ### Coarse phase margin of 51 degrees with a large booster
 A booster input pair of 12u/2u put about 0.2 pF of gate on each fold node. The fold-node pole
@@ -95,6 +97,21 @@ end of the +-0.2 V swing at ss_hot. The cascodes were widened (coarse 30u to 45u
 15u) to run deeper in weak inversion. The fine op-amp's least incremental gain over the swing
 at ss_hot is 64.8 dB (66.6 dB before), the coarse op-amp's 73.1 dB (69.3 dB before)
 (`blk_opamp_gain`).
+
+### Coarse settling of 230 ns at ss_cold
+The `settling` run decays with a time constant of about 31 ns at ss_cold, while the
+block deck's loop crossover gives 13 to 16 ns (`blk_opamp_settle`). A small step on the
+coarse loop of the block deck in the time domain shows the same slow part, and it goes when
+the fine array's summing-node reset switch (a 1u NMOS to VCMI, which closes the 1.6 pF sampling
+load to VCMI in the coarse hold phase) is made wider: that switch's resistance in series with
+the load is a slow pole inside the coarse loop. At ss_cold VCMI was 0.41 V, which left the
+NMOS 0.67 V of gate drive. Faster boosters changed nothing. With more tail current alone
+(47 to 58 units) the coarse settling went from 230 to 219 ns at ss_cold. The fine array is
+not this block's, so VCMI is now 0.08 V lower (XRV 120 to 160 kOhm, tail headroom 0.3 to
+0.4 V) for more gate drive on that switch, and the tail has 70 units (183 uA at tt). A wider
+reset switch in the fine array would do the same with less current. Coarse settling is now
+164 ns at ss_cold and at most 164 ns at every corner (`settling`), and active power 479 uW at
+tt (`power`).
 
 ## Bias
 
