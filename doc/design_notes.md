@@ -95,8 +95,8 @@ gives 73 degrees.
 With VBNC at 0.21 V (0.24 V at ss_hot) the NMOS cascodes have about 0.1 V of VDS at the low
 end of the +-0.2 V swing at ss_hot. The cascodes were widened (coarse 30u to 45u, fine 10u to
 15u) to run deeper in weak inversion. The fine op-amp's least incremental gain over the swing
-at ss_hot is 64.8 dB (66.6 dB before), the coarse op-amp's 73.1 dB (69.3 dB before)
-(`blk_opamp_gain`).
+at ss_hot is 65.5 dB (66.6 dB before), the coarse op-amp's 73.0 dB (69.3 dB before); at
+ss_cold they are 77.9 and 79.1 dB (`blk_opamp_gain`).
 
 ### Coarse settling of 230 ns at ss_cold
 The `settling` run decays with a time constant of about 31 ns at ss_cold, while the
