@@ -14,16 +14,60 @@ Bsn src_n 0 V = vdd/2 - 0.01
 
 .control
 set num_threads=1
-save i(vdda) i(vddd)
-tran 0.5n 4u 0 5n uic
-* average over four clock periods once the state is set
-meas tran ia avg i(vdda) from=2u to=4u
-meas tran id avg i(vddd) from=2u to=4u
-let i_pd = -(ia + id) * 1e6
-let i_pd_a = -ia * 1e6
-let i_pd_d = -id * 1e6
-print i_pd_a i_pd_d
-echo "i_pd_ua = $&i_pd"
+save i(vdda) i(vddd) i(vvcm_pin) v(g7) v(g0)
+let worst = -1
+let worst_a = 0
+let worst_d = 0
+let worst_c = 0
+let fails = 0
+
+* run code 255, then code 0 with every Cx unit on VCM
+* The VCM pin current is taken as a magnitude, because a current that the
+* macro pushes into the VCM source loads the channel's buffer as much as one
+* it draws. Floating plates still drift for about 1 us after the supplies
+* settle, so the average starts at 2 us.
+foreach code 255 0
+  alterparam word=$code
+  alterparam word_a=$code
+  alterparam word_b=$code
+  reset
+  tran 0.5n 3u 0 5n uic
+  meas tran bit7 find v(g7) at=2u
+  meas tran bit0 find v(g0) at=2u
+  let seen = (bit7 gt 0.5)*128 + (bit0 gt 0.5)
+  let expect = ($code gt 0)*129
+  if seen ne expect
+    echo "pd: code $code did not reach the pins"
+    let fails = fails + 1
+  end
+  meas tran ia avg i(vdda) from=2u to=3u
+  meas tran id avg i(vddd) from=2u to=3u
+  meas tran ic avg i(vvcm_pin) from=2u to=3u
+  let share_a = -ia*1e6
+  let share_d = -id*1e6
+  let share_c = abs(ic)*1e6
+  let total = share_a + share_d + share_c
+  echo "i_pd_vdda_ua_code$code = $&share_a"
+  echo "i_pd_vddd_ua_code$code = $&share_d"
+  echo "i_pd_vcm_ua_code$code = $&share_c"
+  echo "i_pd_ua_code$code = $&total"
+  if total gt worst
+    let worst = total
+    let worst_a = share_a
+    let worst_d = share_d
+    let worst_c = share_c
+  end
+end
+
+* report the larger sum with its shares
+if fails gt 0
+  echo "pd: $&fails cases failed, no figures"
+else
+  echo "i_pd_vdda_ua = $&worst_a"
+  echo "i_pd_vddd_ua = $&worst_d"
+  echo "i_pd_vcm_ua = $&worst_c"
+  echo "i_pd_ua = $&worst"
+end
 .endc
 
 .end
