@@ -19,6 +19,21 @@ Vpre pre_s 0 pwl(0 {vddd} {trelease+4*tper} {vddd} {trelease+4*tper+1n} 0)
 Bsp src_p 0 V = vdd/2 + 0.5*amp
 Bsn src_n 0 V = vdd/2 - 0.5*amp
 
+* hold both op-amps' outputs at a rail until the release
+* A long power-down leaves the outputs wherever leakage takes them, so rail=1
+* holds them at VSS and rail=2 at VDDA. The switches open with PD.
+.param rail=0
+Vhold_vss gate_vss 0 pwl(0 {rail==1 ? vdd : 0} {trelease} {rail==1 ? vdd : 0} {trelease+1n} 0)
+Vhold_vdda gate_vdda_b 0 pwl(0 {rail==2 ? 0 : vdd} {trelease} {rail==2 ? 0 : vdd} {trelease+1n} {vdd})
+xhl_cop xdut.cop gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
+xhl_con xdut.con gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
+xhl_outp outp gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
+xhl_outn outn gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
+xhh_cop xdut.cop gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
+xhh_con xdut.con gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
+xhh_outp outp gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
+xhh_outn outn gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
+
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn)

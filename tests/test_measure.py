@@ -235,3 +235,38 @@ def test_post_missing_column_fails(tmp_path, monkeypatch):
     del columns["v(outn)"]
     write_wave(tmp_path / "wave.dat", columns)
     assert post.main(["function", "--dir", str(tmp_path), "--skip", "0"]) != 0
+
+
+
+RELEASE = 1.2505e-6
+
+
+def wake_wave(settled_at, stop=9.02e-6, final=0.36):
+    """CLK and PD as in the wakeup deck, output wrong until settled_at."""
+    time = np.arange(0, stop, 5e-9)
+    clock = np.where(((time - PERIOD / 2) % PERIOD < PERIOD / 2) & (time >= PERIOD / 2), VDDD, 0.0)
+    pd = np.where(time < RELEASE, VDDD, 0.0)
+    vout = np.where(time < settled_at, 0.5 * final, final)
+    return {"time": time, "v(clk)": clock, "v(pd)": pd, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2}
+
+
+def test_post_wakeup_counts_from_release(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    for settled_at, expected in ((4.3e-6, 4.5e-6 - 1e-9 - RELEASE), (2.2e-6, 2.5e-6 - 1e-9 - RELEASE)):
+        status, figures = run_post(tmp_path, "wakeup", wake_wave(settled_at), capsys)
+        assert status == 0
+        assert figures["t_wake_us"] == pytest.approx(expected * 1e6, abs=0.01)
+
+
+def test_post_wakeup_unsettled_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    write_wave(tmp_path / "wave.dat", wake_wave(8.8e-6))
+    assert post.main(["wakeup", "--dir", str(tmp_path)]) != 0
+
+
+def test_post_wakeup_needs_one_release(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    wave = wake_wave(2.2e-6)
+    wave["v(pd)"] = np.full_like(wave["time"], VDDD)
+    write_wave(tmp_path / "wave.dat", wave)
+    assert post.main(["wakeup", "--dir", str(tmp_path)]) != 0
