@@ -13,13 +13,25 @@ XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
 XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
 .ends coarse_nand2
 
-* A is the late input, next to the output
-.subckt coarse_nor2 A B Y VDD VSS wn=0.5u wp=2u ng=1
+* A is the late input, next to the output. C opens the stack outside p2.
+.subckt coarse_nand3 A B C Y VDD VSS wn=1u wp=1u ng=1
+XNA Y A mid VSS sg13_lv_nmos w={wn} l=0.13u ng={ng}
+XNB mid B low VSS sg13_lv_nmos w={wn} l=0.13u ng={ng}
+XNC low C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng}
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
+XPC Y C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ output is high anyway, holds only
+.ends coarse_nand3
+
+* A is the late input, next to the output. C opens the stack outside p2.
+.subckt coarse_nor3 A B C Y VDD VSS wn=0.5u wp=2u ng=1
 XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng}
 XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng}
+XNC Y C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ output is low anyway, holds only
 XPA Y A mid VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
-XPB mid B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
-.ends coarse_nor2
+XPB mid B high VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
+XPC high C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng}
+.ends coarse_nor3
 
 * Static latch, transparent while CK is high
 .subckt coarse_latch D Q QB CK CKB VDD VSS
@@ -50,25 +62,28 @@ Xone both_n nsel_spare sel_one VDDD VSS coarse_nand2 wn=0.5u wp=0.5u $ static in
 Xone_n sel_one nsel_one VDDD VSS coarse_inv wn=0.5u wp=1u $ static in p2
 
 * gate the flip switches with p2
-* Each gate scales with its group, so every switch sees the same edge.
-Xflip_one_b P2 sel_one flip_one_b VDDD VSS coarse_nand2 wn=1.5u wp=1u $ 24 um PMOS load
-Xflip_one P2B nsel_one flip_one VDDD VSS coarse_nor2 wn=0.5u wp=1.5u $ 12 um NMOS load
-Xflip_spare_b P2 sel_spare flip_spare_b VDDD VSS coarse_nand2 wn=1.5u wp=1u $ 24 um PMOS load
-Xflip_spare P2B nsel_spare flip_spare VDDD VSS coarse_nor2 wn=0.5u wp=1.5u $ 12 um NMOS load
-Xflip_two_b P2 code6_n flip_two_b VDDD VSS coarse_nand2 wn=3u wp=2u $ 48 um PMOS load
-Xflip_two P2B code6 flip_two VDDD VSS coarse_nor2 wn=1u wp=3u $ 24 um NMOS load
-Xflip_four_b P2 code7_n flip_four_b VDDD VSS coarse_nand2 wn=6u wp=4u ng=2 $ 96 um PMOS load
-Xflip_four P2B code7 flip_four VDDD VSS coarse_nor2 wn=2u wp=6u ng=2 $ 48 um NMOS load
+* Each gate scales with its group, so every switch sees the same edge. P1AB
+* and P1A open a second device in each stack outside p2, so in power-down no
+* gate leaks through one off device. The stacks are 1.5 times wider to keep
+* the edges.
+Xflip_one_b P2 sel_one P1AB flip_one_b VDDD VSS coarse_nand3 wn=2.25u wp=1u $ 24 um PMOS load
+Xflip_one P2B nsel_one P1A flip_one VDDD VSS coarse_nor3 wn=0.5u wp=2.25u $ 12 um NMOS load
+Xflip_spare_b P2 sel_spare P1AB flip_spare_b VDDD VSS coarse_nand3 wn=2.25u wp=1u $ 24 um PMOS load
+Xflip_spare P2B nsel_spare P1A flip_spare VDDD VSS coarse_nor3 wn=0.5u wp=2.25u $ 12 um NMOS load
+Xflip_two_b P2 code6_n P1AB flip_two_b VDDD VSS coarse_nand3 wn=4.5u wp=2u $ 48 um PMOS load
+Xflip_two P2B code6 P1A flip_two VDDD VSS coarse_nor3 wn=1u wp=4.5u $ 24 um NMOS load
+Xflip_four_b P2 code7_n P1AB flip_four_b VDDD VSS coarse_nand3 wn=9u wp=4u ng=2 $ 96 um PMOS load
+Xflip_four P2B code7 P1A flip_four VDDD VSS coarse_nor3 wn=2u wp=9u ng=2 $ 48 um NMOS load
 
 * gate the shorting switches with p2
-Xshort_one_b P2 nsel_one short_one_b VDDD VSS coarse_nand2 wn=1u wp=0.7u $ 8 um PMOS load
-Xshort_one P2B sel_one short_one VDDD VSS coarse_nor2 wn=0.3u wp=1u $ 4 um NMOS load
-Xshort_spare_b P2 nsel_spare short_spare_b VDDD VSS coarse_nand2 wn=1u wp=0.7u $ 8 um PMOS load
-Xshort_spare P2B sel_spare short_spare VDDD VSS coarse_nor2 wn=0.3u wp=1u $ 4 um NMOS load
-Xshort_two_b P2 code6 short_two_b VDDD VSS coarse_nand2 wn=2u wp=1.4u $ 16 um PMOS load
-Xshort_two P2B code6_n short_two VDDD VSS coarse_nor2 wn=0.6u wp=2u $ 8 um NMOS load
-Xshort_four_b P2 code7 short_four_b VDDD VSS coarse_nand2 wn=4u wp=2.8u ng=2 $ 32 um PMOS load
-Xshort_four P2B code7_n short_four VDDD VSS coarse_nor2 wn=1.2u wp=4u ng=2 $ 16 um NMOS load
+Xshort_one_b P2 nsel_one P1AB short_one_b VDDD VSS coarse_nand3 wn=1.5u wp=0.7u $ 8 um PMOS load
+Xshort_one P2B sel_one P1A short_one VDDD VSS coarse_nor3 wn=0.3u wp=1.5u $ 4 um NMOS load
+Xshort_spare_b P2 nsel_spare P1AB short_spare_b VDDD VSS coarse_nand3 wn=1.5u wp=0.7u $ 8 um PMOS load
+Xshort_spare P2B sel_spare P1A short_spare VDDD VSS coarse_nor3 wn=0.3u wp=1.5u $ 4 um NMOS load
+Xshort_two_b P2 code6 P1AB short_two_b VDDD VSS coarse_nand3 wn=3u wp=1.4u $ 16 um PMOS load
+Xshort_two P2B code6_n P1A short_two VDDD VSS coarse_nor3 wn=0.6u wp=3u $ 8 um NMOS load
+Xshort_four_b P2 code7 P1AB short_four_b VDDD VSS coarse_nand3 wn=6u wp=2.8u ng=2 $ 32 um PMOS load
+Xshort_four P2B code7_n P1A short_four VDDD VSS coarse_nor3 wn=1.2u wp=6u ng=2 $ 16 um NMOS load
 
 * reset the summing nodes
 XMreset_p SP P1A VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ 0.6 kOhm at ss, 1.2 ns with 2 pF

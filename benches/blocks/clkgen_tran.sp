@@ -8,7 +8,7 @@ Vdda vdda 0 pwl(0 0 20n {vdd})
 * drive clock and power-down through 50 Ohm
 Vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 249n 500n)
 Rclk clk_src clk 50
-Vpd pd_src 0 pwl(0 0 2.2u 0 2.201u {vddd})
+Vpd pd_src 0 pwl(0 0 1.2u 0 1.201u {vddd})
 Rpd pd_src pd 50
 
 Xclk vddd 0 clk pd p1 p1b p1a p1ab p2 p2b p2a p2ab clkgen
@@ -39,8 +39,8 @@ Xcoarse vdda vddc 0 inp inn vcm vcmi sp sn outp outn g7 g6 p1 p1b p1a p1ab p2 p2
 
 .control
 set num_threads=1
-save p1 p1b p1a p1ab p2 p2b p2a p2ab vddd vddd#branch
-tran 20p 4.06u
+save p1 p1b p1a p1ab p2 p2b p2a p2ab vddd vddd#branch vddc#branch
+tran 20p 2.06u
 let vtop = v(vddd)[length(v(vddd)) - 1]
 let vh = vtop/2
 let vlo = vtop*0.1
@@ -63,7 +63,7 @@ let nmax = -1
 foreach a s_p1 s_p1a s_p1b s_p1ab
   foreach b s_p2 s_p2a s_p2b s_p2ab
     let gap = -1
-    meas tran gap trig $a val=$&vh fall=1 td=1.2u targ $b val=$&vh rise=1 td=1.2u
+    meas tran gap trig $a val=$&vh fall=1 td=0.7u targ $b val=$&vh rise=1 td=0.7u
     if gap < -0.5
       let fails = fails + 1
     else
@@ -81,7 +81,7 @@ end
 foreach a s_p2 s_p2a s_p2b s_p2ab
   foreach b s_p1 s_p1a s_p1b s_p1ab
     let gap = -1
-    meas tran gap trig $a val=$&vh fall=1 td=1.45u targ $b val=$&vh rise=1 td=1.45u
+    meas tran gap trig $a val=$&vh fall=1 td=0.95u targ $b val=$&vh rise=1 td=0.95u
     if gap < -0.5
       let fails = fails + 1
     else
@@ -98,8 +98,8 @@ end
 * measure the advanced-phase lead
 let lead1 = -1
 let lead2 = -1
-meas tran lead1 trig v(p1a) val=$&vh fall=1 td=1.2u targ v(p1) val=$&vh fall=1 td=1.2u
-meas tran lead2 trig v(p2a) val=$&vh fall=1 td=1.45u targ v(p2) val=$&vh fall=1 td=1.45u
+meas tran lead1 trig v(p1a) val=$&vh fall=1 td=0.7u targ v(p1) val=$&vh fall=1 td=0.7u
+meas tran lead2 trig v(p2a) val=$&vh fall=1 td=0.95u targ v(p2) val=$&vh fall=1 td=0.95u
 if lead1 < -0.5
   let fails = fails + 1
 end
@@ -111,7 +111,7 @@ end
 let emax = -1
 foreach s p1 p1b p1a p1ab p2 p2b p2a p2ab
   let edge = -1
-  meas tran edge trig v($s) val=$&vlo rise=1 td=1.2u targ v($s) val=$&vhi rise=1 td=1.2u
+  meas tran edge trig v($s) val=$&vlo rise=1 td=0.7u targ v($s) val=$&vhi rise=1 td=0.7u
   if edge < -0.5
     let fails = fails + 1
   end
@@ -119,7 +119,7 @@ foreach s p1 p1b p1a p1ab p2 p2b p2a p2ab
     let emax = edge
   end
   let edge = -1
-  meas tran edge trig v($s) val=$&vhi fall=1 td=1.2u targ v($s) val=$&vlo fall=1 td=1.2u
+  meas tran edge trig v($s) val=$&vhi fall=1 td=0.7u targ v($s) val=$&vlo fall=1 td=0.7u
   if edge < -0.5
     let fails = fails + 1
   end
@@ -131,8 +131,9 @@ end
 * measure supply current, running and powered down
 let irun = 1
 let ipd = 1
-meas tran irun avg vddd#branch from=1.05u to=2.05u
-meas tran ipd avg vddd#branch from=3.05u to=4.05u
+meas tran irun avg vddd#branch from=0.55u to=1.05u
+meas tran ipd avg vddd#branch from=1.55u to=2.05u
+meas tran ipd_coarse avg vddc#branch from=1.55u to=2.05u
 let p1_pd = v(p1)[length(v(p1)) - 1]
 let p2_pd = v(p2)[length(v(p2)) - 1]
 if p1_pd < vhi
@@ -152,6 +153,7 @@ else
   let emax_ns = emax*1e9
   let irun_ua = -irun*1e6
   let ipd_ua = -ipd*1e6
+  let ipd_coarse_ua = -ipd_coarse*1e6
   echo "nonoverlap_min_ns = $&nmin_ns"
   echo "nonoverlap_max_ns = $&nmax_ns"
   echo "lead_p1a_ns = $&lead1_ns"
@@ -159,6 +161,7 @@ else
   echo "edge_max_ns = $&emax_ns"
   echo "i_avg_ua = $&irun_ua"
   echo "i_pd_ua = $&ipd_ua"
+  echo "i_pd_coarse_ua = $&ipd_coarse_ua"
 end
 .endc
 

@@ -54,6 +54,8 @@ Xcoarse vdda vddc 0 inp inn vcm vcmi sp sn outp outn g7 g6 q1 q1b q1a q1ab q2 q2
 .control
 set num_threads=1
 save p1 p1a p2 vddd vddc#branch inp_src inn_src sp sn xcoarse.four_p xcoarse.four_n xcoarse.one_p xcoarse.one_n xcoarse.flip_two
+save xcoarse.flip_one_b xcoarse.flip_spare_b xcoarse.flip_two_b xcoarse.flip_four_b xcoarse.flip_one xcoarse.flip_spare xcoarse.flip_four
+save xcoarse.short_one_b xcoarse.short_spare_b xcoarse.short_two_b xcoarse.short_one xcoarse.short_spare xcoarse.short_two
 save vs1#branch vs2#branch vs3#branch vs4#branch vs5#branch vs6#branch vs7#branch vs8#branch
 tran 20p 2.06u
 let vtop = v(vddd)[length(v(vddd)) - 1]
@@ -122,6 +124,69 @@ if flip_low > 0.9*vtop
   end
 end
 
+* measure the switch gate edges, 10 to 90 percent
+* Code 0 flips every group in the p2 from 0.8 us, and code 1 shorts three
+* groups in the p2 from 1.8 us, which the run ends inside.
+let vlo = vtop*0.1
+let vhi = vtop*0.9
+let gmax = -1
+foreach g flip_one_b flip_spare_b flip_two_b flip_four_b
+  let edge = -1
+  meas tran edge trig v(xcoarse.$g) val=$&vhi fall=1 td=0.7u targ v(xcoarse.$g) val=$&vlo fall=1 td=0.7u
+  if edge gt gmax
+    let gmax = edge
+  end
+  if edge lt 0
+    let fails = fails + 1
+  end
+  let edge = -1
+  meas tran edge trig v(xcoarse.$g) val=$&vlo rise=1 td=0.7u targ v(xcoarse.$g) val=$&vhi rise=1 td=0.7u
+  if edge gt gmax
+    let gmax = edge
+  end
+  if edge lt 0
+    let fails = fails + 1
+  end
+end
+foreach g flip_one flip_spare flip_two flip_four
+  let edge = -1
+  meas tran edge trig v(xcoarse.$g) val=$&vlo rise=1 td=0.7u targ v(xcoarse.$g) val=$&vhi rise=1 td=0.7u
+  if edge gt gmax
+    let gmax = edge
+  end
+  if edge lt 0
+    let fails = fails + 1
+  end
+  let edge = -1
+  meas tran edge trig v(xcoarse.$g) val=$&vhi fall=1 td=0.7u targ v(xcoarse.$g) val=$&vlo fall=1 td=0.7u
+  if edge gt gmax
+    let gmax = edge
+  end
+  if edge lt 0
+    let fails = fails + 1
+  end
+end
+foreach g short_one_b short_spare_b short_two_b
+  let edge = -1
+  meas tran edge trig v(xcoarse.$g) val=$&vhi fall=1 td=1.6u targ v(xcoarse.$g) val=$&vlo fall=1 td=1.6u
+  if edge gt gmax
+    let gmax = edge
+  end
+  if edge lt 0
+    let fails = fails + 1
+  end
+end
+foreach g short_one short_spare short_two
+  let edge = -1
+  meas tran edge trig v(xcoarse.$g) val=$&vlo rise=1 td=1.6u targ v(xcoarse.$g) val=$&vhi rise=1 td=1.6u
+  if edge gt gmax
+    let gmax = edge
+  end
+  if edge lt 0
+    let fails = fails + 1
+  end
+end
+
 * measure the logic supply current
 let irun = 1
 meas tran irun avg vddc#branch from=0.55u to=1.55u
@@ -152,6 +217,8 @@ else
   echo "c_p2a_ff = $&c_p2a"
   echo "c_p2ab_ff = $&c_p2ab"
   echo "latch_ok = $&latch_ok"
+  let gmax_ns = gmax*1e9
+  echo "gate_edge_max_ns = $&gmax_ns"
   echo "i_avg_ua = $&irun_ua"
 end
 .endc
