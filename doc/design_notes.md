@@ -26,6 +26,14 @@ chokes too. The deck prints the code it found in each phase and fails when it is
 `let x = (a > b)` in a `.control` block is read as an output redirect. The comparison is
 written `gt`.
 
+### Power-down current over 2 uA once the VCM pin is counted
+With the VCM pin counted at the macro's pin, the pd deck gave 2.20 uA at ff_hot at code 255
+and 2.18 uA at code 0 (VDDA 0.36, VDDD 0.88 and VCM 0.96 uA at code 255, `signoff sim
+signoff/doolga.toml pd --corner ff_hot`, schematic). With PRE high in power-down the preset
+switches tie the op-amp outputs to VCM, and the off output stages leak through them. The
+fix is in the op-amps, whose preset must act on the outputs only while PD is low. The VDDD
+leakage of the clock generator and the coarse stage was cut as well (see their entries).
+
 ## Op-amps
 
 ### Open-loop gain of 55 to 65 dB
@@ -115,13 +123,46 @@ about 4 um for the same reason.
 The output drivers leaked 0.50 uA at ff_hot with 0.13 um PMOS. The last two driver stages now
 use 0.18 um PMOS, and the clock generator leaks 0.40 uA (`blk_clkgen_tran`, ff_hot).
 
+### Longer NMOS leak more
+A longer channel was tried on the wide NMOS of the output stages, but sg13_lv_nmos leaks more
+as L grows. With VGS = 0 and VDS = 1.32 V at ff_hot a 10 um device leaks 3.7 nA per um at
+0.13 um, 8.8 at 0.18 um and 26 at 0.5 um (DC operating point of single devices, schematic).
+Wide fingers also leak more per um than narrow ones (2.6 nA per um at 4 um fingers, 1.9 at
+1 um). The NMOS therefore stay at 0.13 um, and the leakage was cut by stacking, as below.
+
+### Gated driver rails drooped
+A shared footer NMOS and header PMOS, both off in power-down, put every driver stage on gated
+rails and cut the clock generator's leakage at ff_hot from 0.40 to 0.17 uA (DC operating point
+of clkgen in its power-down state, schematic). The header rail then drooped by 0.14 V when two
+drivers switched together, and P1B took 0.64 ns to rise at ss_cold (a copy of
+`blk_clkgen_tran` with stand-in loads for the coarse stage, schematic). The shared rails were dropped. Each of the four
+output stages that is high in power-down (P1, P1A, P2B, P2AB) now has its own sleep NMOS in
+series, gated by the inverse of PD, and the pull-down is twice as wide to keep its edge. The
+clock generator leaks 0.34 uA at ff_hot (`blk_clkgen_tran`, schematic).
+
 ### True and complement skew
 Unequal rise and fall delays put 50 to 90 ps between P1 and P1B. The first two stages of each
 complement chain are trimmed so both cross mid-rail within about 20 ps.
 
-### Non-overlap over 3 ns at ff_hot with wcs passives (open)
-Outside the locked corners, at ff, 1.32 V and 85 C with resistors and capacitors at wcs, the
-greatest non-overlap is 3.11 ns against the 3 ns of the plan (`blk_clkgen_tran` with the
-corner's passives changed, stand-in loads). The rppd spread of about 10% and the 0.76 to
-0.99 ns lead of p1a and p2a together need more than the 1.5 ns window. A lead nearer 0.6 ns
-would fit. The case stands in `signoff/pending` until it is mended.
+### Non-overlap over 3 ns at ff_hot with wcs passives
+At ff, 1.32 V and 85 C with resistors and capacitors at wcs, the greatest non-overlap was
+3.11 ns against the 3 ns of the plan (`blk_clkgen_tran` with the corner's passives changed,
+stand-in loads). At ss, 1.08 V and 0 C with bcs passives the least was 1.51 ns. The strong
+receiver and the PMOS load made the non-overlap delay grow at ff and shrink at ss (1.42 ns
+at ss 0 C with bcs passives against 2.24 ns at ff 85 C with wcs passives, delay cell alone),
+and the 0.76 to 0.99 ns lead of p1a and p2a came on top. The non-overlap delay now has a
+weak receiver (1 um NMOS) and a 26 um resistor, and the lead delay a 0.4 um load. Over the
+four locked corners and the four crossings, the non-overlap runs from NOMIN to NOMAX ns and
+the lead from LEADMIN to LEADMAX ns (`blk_clkgen_tran`, schematic).
+
+## Coarse stage
+
+### Switch gates leaked in power-down
+In power-down P2 is low and P2B high, so every flip and short gate whose code input was on
+held its output through a single off device. The stage drew 0.10 to 0.11 uA from VDDD at
+ff_hot over the four codes (DC operating point of the stage in its power-down state,
+schematic). Each gate now has a third input, P1AB for the NAND and P1A for the NOR, which
+is on from the end of p1a until the next p1 and so covers the whole of p2. Outside p2 it
+opens a second device in the stack. The stacks are 1.5 times wider to keep the edges. The
+stage draws 0.058 uA at ff_hot (`blk_clkgen_tran`, code 0, schematic), and the slowest gate
+edge is GATEEDGE ns at ss_cold (`blk_coarse_sample`, schematic).
