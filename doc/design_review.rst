@@ -57,8 +57,9 @@ in ``signoff/pending``.
      - PRE input: in power-down and for four periods after release the
        op-amp outputs are tied to VCM and every CMFB capacitor sits across
        its refresh-phase nodes.
-     - ``wakeup`` row at every corner, started from the power-down state.
-       The cases with the outputs at each rail are not run yet (pending).
+     - ``wakeup`` row at every corner, started from the power-down state,
+       and the ``wakeup_rails`` project row at ss_cold, with both op-amps'
+       outputs held at VSS and at VDDA until PD is released.
    * - 5
      - A positive-feedback capacitor loads the output by Cx(1+beta), not
        Cx(1-beta). At code 255 and ss_hot the fine load is 2.5 pF, not

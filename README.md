@@ -50,7 +50,7 @@ only, and the drawn core stands in `signoff/pending`.
 | Settling to 0.05% of 0.8 Vpp, code 255 | at most 240 ns | 230 ns | ss_cold (coarse stage) |
 | Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 114 uV | ff_hot |
 | Active power at 2 MS/s | at most 800 uW | 401 uW | tt |
-| Power-down current, clock running | at most 2 uA | 1.25 uA | ff_hot |
+| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 2.10 uA (pending) | ff_hot, code 255 |
 | Wake-up to 0.1% after PD release | at most 5 us | 2.75 us | every corner |
 | THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -105 dBc | tt |
 | Coarse op-amp phase margin, differential | at least 60 deg | 67.0 deg | tt |
@@ -60,6 +60,7 @@ only, and the drawn core stands in `signoff/pending`.
 | Bias start-up from supply ramp or PD release | at most 2 us | 0.84 us | ss_hot |
 | Bias reference current after start-up | at least 2 uA | 7.6 uA | ss_cold |
 | Word changed every sample (project row) | within 0.2 dB | 0.029 dB | ss_hot |
+| Wake-up with the outputs held at either rail (project row) | at most 5 us | 2.75 us | ss_cold |
 | Fine-step DNL with mismatch (model) | within 0.75 LSB | not built | |
 | Model against transistors | within 0.05 dB | not built | |
 | Control logic bench, reset and flow | | not built | |
@@ -67,10 +68,13 @@ only, and the drawn core stands in `signoff/pending`.
 The wake-up figure is read once a period, so it has a resolution of 0.5 us. The noise figure is
 an estimate: ngspice has no periodic noise analysis, so the deck adds the sampled kT/C of both
 input capacitor sets to the integrated `.noise` output of each op-amp in its hold phase, held
-in that phase with DC gate levels. The power-down current counts both supplies. A further
-0.9 uA at ff_hot flows from the VCM pin through the preset switches and is not included
-(figure `i_pd_vcm_ua` of `signoff sim signoff/doolga.toml blk_bias_pd --corner ff_hot`,
-schematic).
+in that phase with DC gate levels.
+
+The power-down figure is the larger of codes 255 and 0, and counts VDDA, VDDD and the current
+into the VCM pin. Its row and the rail wake-up row are from `signoff sim` runs of the `pd` and
+`wakeup` benches (schematic), made after the clock generator and the coarse stage were changed.
+At ff_hot the pins draw 0.36, 0.79 and 0.96 uA. The VCM share flows through the op-amps'
+preset switches, which are still closed in power-down, so the row stands in `signoff/pending`.
 
 ## Use
 
