@@ -85,10 +85,10 @@ Xoff2 p2_late_n p2_off VDDD VSS clkgen_delay lc=2.3u rn=1u rl=26u $ 13.5 kOhm, 1
 
 * split early and late phases
 Xearly1 p1_req_n p1_early VDDD VSS clkgen_inv wn=1u wp=1u $ matches the late NAND
-Xlead1 p1_req_n p1_late_n VDDD VSS clkgen_delay lc=0.4u rn=4u $ 0.6 to 0.85 ns lead
+Xlead1 p1_req_n p1_late_n VDDD VSS clkgen_delay lc=0.4u rn=4u $ 0.56 to 0.84 ns lead
 Xlate1 p1_req_n p1_late_n p1_late VDDD VSS clkgen_nand2 wn=1u wp=1u $ rises with the early phase
 Xearly2 p2_req_n p2_early VDDD VSS clkgen_inv wn=1u wp=1u $ matches the late NAND
-Xlead2 p2_req_n p2_late_n VDDD VSS clkgen_delay lc=0.4u rn=4u $ 0.6 to 0.85 ns lead
+Xlead2 p2_req_n p2_late_n VDDD VSS clkgen_delay lc=0.4u rn=4u $ 0.56 to 0.84 ns lead
 Xlate2 p2_req_n p2_late_n p2_late VDDD VSS clkgen_nand2 wn=1u wp=1u $ rises with the early phase
 
 * drive the phases

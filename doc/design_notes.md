@@ -152,8 +152,8 @@ receiver and the PMOS load made the non-overlap delay grow at ff and shrink at s
 at ss 0 C with bcs passives against 2.24 ns at ff 85 C with wcs passives, delay cell alone),
 and the 0.76 to 0.99 ns lead of p1a and p2a came on top. The non-overlap delay now has a
 weak receiver (1 um NMOS) and a 26 um resistor, and the lead delay a 0.4 um load. Over the
-four locked corners and the four crossings, the non-overlap runs from NOMIN to NOMAX ns and
-the lead from LEADMIN to LEADMAX ns (`blk_clkgen_tran`, schematic).
+four locked corners and the four crossings, the non-overlap runs from 1.64 to 2.84 ns and
+the lead from 0.56 to 0.84 ns (`blk_clkgen_tran`, schematic).
 
 ## Coarse stage
 
@@ -165,4 +165,4 @@ schematic). Each gate now has a third input, P1AB for the NAND and P1A for the N
 is on from the end of p1a until the next p1 and so covers the whole of p2. Outside p2 it
 opens a second device in the stack. The stacks are 1.5 times wider to keep the edges. The
 stage draws 0.058 uA at ff_hot (`blk_clkgen_tran`, code 0, schematic), and the slowest gate
-edge is GATEEDGE ns at ss_cold (`blk_coarse_sample`, schematic).
+edge is 0.27 ns at ss_cold (`blk_coarse_sample`, schematic).
