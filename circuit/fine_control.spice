@@ -3,98 +3,100 @@
 * code latch, transparent while CLK is high
 .subckt fine_latch D QB CLK CLKB VDDD VSS
 XNT D CLK store VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, drives one inverter
-XPT D CLKB store VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XPT D CLKB store VDDD sg13_lv_pmos w=0.3u l=0.18u ng=1 $ minimum
 XNI QB store VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XPI QB store VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XPI QB store VDDD VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ twice the NMOS
 XNF store CLKB keep_n VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper
 XNK keep_n QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak keeper
-XPF store CLK keep_p VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak keeper
-XPK keep_p QB VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak keeper
+XPF store CLK keep_p VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ weak keeper
+XPK keep_p QB VDDD VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ weak keeper
 .ends fine_latch
 
 * bit selects, both polarities for the VCM switches and the gates
 .subckt fine_select_min IN SEL SELB VDDD VSS
 XN1 SELB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, up to 4 units a side
-XP1 SELB IN VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XP1 SELB IN VDDD VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ twice the NMOS
 XN2 SEL SELB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XP2 SEL SELB VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XP2 SEL SELB VDDD VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ twice the NMOS
 .ends fine_select_min
 
 .subckt fine_select_8 IN SEL SELB VDDD VSS
 XN1 SELB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XP1 SELB IN VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XP1 SELB IN VDDD VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ twice the NMOS
 XN2 SEL SELB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ fan-out 8 into 8 units a side
-XP2 SEL SELB VDDD VDDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ twice the NMOS
+XP2 SEL SELB VDDD VDDD sg13_lv_pmos w=0.8u l=0.18u ng=1 $ twice the NMOS
 .ends fine_select_8
 
 .subckt fine_select_16 IN SEL SELB VDDD VSS
 XN1 SELB IN VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 $ fan-out 8 into 16 units a side
-XP1 SELB IN VDDD VDDD sg13_lv_pmos w=1.1u l=0.13u ng=1 $ twice the NMOS
+XP1 SELB IN VDDD VDDD sg13_lv_pmos w=1.1u l=0.18u ng=1 $ twice the NMOS
 XN2 SEL SELB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ fan-out 8 into 16 units a side
-XP2 SEL SELB VDDD VDDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ twice the NMOS
+XP2 SEL SELB VDDD VDDD sg13_lv_pmos w=1.6u l=0.18u ng=1 $ twice the NMOS
 .ends fine_select_16
 
 .subckt fine_select_32 IN SEL SELB VDDD VSS
 XN1 SELB IN VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 $ fan-out 8 into 32 units a side
-XP1 SELB IN VDDD VDDD sg13_lv_pmos w=2.25u l=0.13u ng=2 $ twice the NMOS
+XP1 SELB IN VDDD VDDD sg13_lv_pmos w=2.25u l=0.18u ng=2 $ twice the NMOS
 XN2 SEL SELB VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 $ fan-out 8 into 32 units a side
-XP2 SEL SELB VDDD VDDD sg13_lv_pmos w=3.2u l=0.13u ng=2 $ twice the NMOS
+XP2 SEL SELB VDDD VDDD sg13_lv_pmos w=3.2u l=0.18u ng=2 $ twice the NMOS
 .ends fine_select_32
 
 * gate drivers, NAND of select and phase, then both switch polarities
+* Every PMOS here is 0.18 um long, which leaks a third of a 0.13 um device at ff_hot
+* with its gate off. NMOS stay at 0.13 um, because longer ones leak more.
 .subckt fine_gate_min SEL PHASE ON ONB VDDD VSS
 XNA nand SEL mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, up to 4 units a side
 XNB mid PHASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XPA nand SEL VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-XPB nand PHASE VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XPA nand SEL VDDD VDDD sg13_lv_pmos w=0.3u l=0.18u ng=1 $ minimum
+XPB nand PHASE VDDD VDDD sg13_lv_pmos w=0.3u l=0.18u ng=1 $ minimum
 XN1 ON nand VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XP1 ON nand VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XP1 ON nand VDDD VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ twice the NMOS
 XN2 ONB ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XP2 ONB ON VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XP2 ONB ON VDDD VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ twice the NMOS
 .ends fine_gate_min
 
 .subckt fine_gate_8 SEL PHASE ON ONB VDDD VSS
 XNA nand SEL mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XNB mid PHASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XPA nand SEL VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-XPB nand PHASE VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XPA nand SEL VDDD VDDD sg13_lv_pmos w=0.3u l=0.18u ng=1 $ minimum
+XPB nand PHASE VDDD VDDD sg13_lv_pmos w=0.3u l=0.18u ng=1 $ minimum
 XN1 ON nand VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XP1 ON nand VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XP1 ON nand VDDD VDDD sg13_lv_pmos w=0.6u l=0.18u ng=1 $ twice the NMOS
 XN2 ONB ON VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ fan-out 8 into 8 units a side
-XP2 ONB ON VDDD VDDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ twice the NMOS
+XP2 ONB ON VDDD VDDD sg13_lv_pmos w=0.8u l=0.18u ng=1 $ twice the NMOS
 .ends fine_gate_8
 
 .subckt fine_gate_16 SEL PHASE ON ONB VDDD VSS
 XNA nand SEL mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XNB mid PHASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XPA nand SEL VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-XPB nand PHASE VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XPA nand SEL VDDD VDDD sg13_lv_pmos w=0.3u l=0.18u ng=1 $ minimum
+XPB nand PHASE VDDD VDDD sg13_lv_pmos w=0.3u l=0.18u ng=1 $ minimum
 XN1 ON nand VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 $ fan-out 8 into 16 units a side
-XP1 ON nand VDDD VDDD sg13_lv_pmos w=1.1u l=0.13u ng=1 $ twice the NMOS
+XP1 ON nand VDDD VDDD sg13_lv_pmos w=1.1u l=0.18u ng=1 $ twice the NMOS
 XN2 ONB ON VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ fan-out 8 into 16 units a side
-XP2 ONB ON VDDD VDDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ twice the NMOS
+XP2 ONB ON VDDD VDDD sg13_lv_pmos w=1.6u l=0.18u ng=1 $ twice the NMOS
 .ends fine_gate_16
 
 .subckt fine_gate_32 SEL PHASE ON ONB VDDD VSS
 XNA nand SEL mid VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 $ fan-out 8 into the first inverter
 XNB mid PHASE VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 $ fan-out 8 into the first inverter
-XPA nand SEL VDDD VDDD sg13_lv_pmos w=0.65u l=0.13u ng=1 $ fan-out 8 into the first inverter
-XPB nand PHASE VDDD VDDD sg13_lv_pmos w=0.65u l=0.13u ng=1 $ fan-out 8 into the first inverter
+XPA nand SEL VDDD VDDD sg13_lv_pmos w=0.65u l=0.18u ng=1 $ fan-out 8 into the first inverter
+XPB nand PHASE VDDD VDDD sg13_lv_pmos w=0.65u l=0.18u ng=1 $ fan-out 8 into the first inverter
 XN1 ON nand VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 $ fan-out 8 into 32 units a side
-XP1 ON nand VDDD VDDD sg13_lv_pmos w=2.25u l=0.13u ng=2 $ twice the NMOS
+XP1 ON nand VDDD VDDD sg13_lv_pmos w=2.25u l=0.18u ng=2 $ twice the NMOS
 XN2 ONB ON VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 $ fan-out 8 into 32 units a side
-XP2 ONB ON VDDD VDDD sg13_lv_pmos w=3.2u l=0.13u ng=2 $ twice the NMOS
+XP2 ONB ON VDDD VDDD sg13_lv_pmos w=3.2u l=0.18u ng=2 $ twice the NMOS
 .ends fine_gate_32
 
 .subckt fine_gate_192 SEL PHASE ON ONB VDDD VSS
-XNA nand SEL mid VSS sg13_lv_nmos w=3.85u l=0.13u ng=2 $ fan-out 8 into the first inverter
-XNB mid PHASE VSS VSS sg13_lv_nmos w=3.85u l=0.13u ng=2 $ fan-out 8 into the first inverter
-XPA nand SEL VDDD VDDD sg13_lv_pmos w=3.85u l=0.13u ng=2 $ fan-out 8 into the first inverter
-XPB nand PHASE VDDD VDDD sg13_lv_pmos w=3.85u l=0.13u ng=2 $ fan-out 8 into the first inverter
-XN1 ON nand VSS VSS sg13_lv_nmos w=6.7u l=0.13u ng=4 $ fan-out 8 into 192 units a side
-XP1 ON nand VDDD VDDD sg13_lv_pmos w=13.45u l=0.13u ng=7 $ twice the NMOS
-XN2 ONB ON VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=5 $ fan-out 8 into 192 units a side
-XP2 ONB ON VDDD VDDD sg13_lv_pmos w=19.2u l=0.13u ng=10 $ twice the NMOS
+XNA nand SEL mid VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 $ fan-out 6 into the first inverter
+XNB mid PHASE VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 $ fan-out 6 into the first inverter
+XPA nand SEL VDDD VDDD sg13_lv_pmos w=1.6u l=0.18u ng=1 $ fan-out 6 into the first inverter
+XPB nand PHASE VDDD VDDD sg13_lv_pmos w=1.6u l=0.18u ng=1 $ fan-out 6 into the first inverter
+XN1 ON nand VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ 0.35 ns edges into 192 units a side at ss_cold
+XP1 ON nand VDDD VDDD sg13_lv_pmos w=6.6u l=0.18u ng=3 $ about twice the NMOS
+XN2 ONB ON VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=2 $ 0.35 ns edges into 192 units a side at ss_cold
+XP2 ONB ON VDDD VDDD sg13_lv_pmos w=9.6u l=0.18u ng=4 $ about twice the NMOS
 .ends fine_gate_192
 
 .subckt fine_control VDDD VSS G5 G4 G3 G2 G1 G0 P1 P1B P2 P2B

@@ -60,9 +60,9 @@ Cw_h5_b h5_b 0 20f
 
 .control
 set num_threads=1
-save sa sa_b ha ha_b s5 s5_b h5 h5_b vdd_ctrl#branch
+save sa sa_b ha ha_b s5 s5_b h5 h5_b vdd_ctrl vctrl#branch
 tran 20p 1u uic
-let vtop = {vddd}
+let vtop = v(vdd_ctrl)[length(v(vdd_ctrl)) - 1]
 let vlo = vtop*0.1
 let vhi = vtop*0.9
 
@@ -71,14 +71,19 @@ let worst = 0
 foreach line sa sa_b ha ha_b s5 s5_b h5 h5_b
   meas tran rise_edge trig v($line) val=$&vlo rise=1 td=100n targ v($line) val=$&vhi rise=1 td=100n
   meas tran fall_edge trig v($line) val=$&vhi fall=1 td=100n targ v($line) val=$&vlo fall=1 td=100n
-  let worst = max(worst, max(rise_edge, fall_edge))
+  if rise_edge > worst
+    let worst = rise_edge
+  end
+  if fall_edge > worst
+    let worst = fall_edge
+  end
   echo "$line edges: rise $&rise_edge s, fall $&fall_edge s"
 end
 let edge_ns = worst*1e9
 echo "edge_ns = $&edge_ns"
 
 * leakage with the clock stopped and PD high
-meas tran i_ctrl avg vdd_ctrl#branch from=0.8u to=1u
+meas tran i_ctrl avg vctrl#branch from=0.8u to=1u
 let leak = -i_ctrl*1e6
 echo "i_pd_ua = $&leak"
 .endc
