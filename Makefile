@@ -1,19 +1,27 @@
 # Doolga build and checks
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= build/venv/bin/python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup stability startup
 
-.PHONY: all check signoff test typical gmid clean
+.PHONY: all check layout signoff test typical gmid clean
 
 all: check
 
-# full sign-off of every configuration, then the project's own tests
+# drawn views, full sign-off of every configuration, then the project's own tests
 check: signoff test
 
-signoff:
+# fine array GDS from the kit's PCells and the gdstk script
+layout:
+	klayout -zz -r layout/pcells.py
+	$(LAYOUT_PYTHON) layout/fine_array.py
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

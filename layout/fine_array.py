@@ -1,0 +1,440 @@
+#!/usr/bin/env python3
+# Fine array layout
+import math
+import os
+import pathlib
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+PCELLS = ROOT / "build" / "gds" / "fine_pcells.gds"
+OUTPUT = ROOT / "build" / "gds" / "fine_array.gds"
+
+
+def read_map():
+    """GDS numbers of the metals and vias from the kit's map file."""
+    layers = {}
+    for line in (KIT / "sg13g2.map").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and not words[0].startswith("#") and ("NET" in words[1] or words[1] == "VIA"):
+            layers.setdefault(words[0], (int(words[2]), int(words[3])))
+    return layers
+
+
+MAP = read_map()
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def metal(cell, name, x0, y0, x1, y1):
+    box(cell, MAP[name], x0, y0, x1, y1)
+
+
+def via(cell, name, x, y):
+    """One cut centred on (x, y)."""
+    half = {"Via1": 0.095, "Via2": 0.095, "Via3": 0.095, "Via4": 0.095, "TopVia1": 0.21, "TopVia2": 0.45}[name]
+    metal(cell, name, x - half, y - half, x + half, y + half)
+
+
+def pin(cell, name, text, x0, y0, x1, y1):
+    """Port shape and label on the metal's pin datatype."""
+    layer, _ = MAP[name]
+    box(cell, (layer, 2), x0, y0, x1, y1)
+    cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=2))
+
+
+# Array grid
+PITCH = 3.6
+ROWS = 15
+HALF = 17
+SPLIT = HALF + 1
+RING_TOP = ROWS + 1
+RING_RIGHT = 2 * HALF + 2
+GROUPS = ["A", "0", "1", "2", "3", "4", "5"]
+UNITS = {"A": 192, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 32}
+
+
+def place_units():
+    """Side and group of every unit site (i, j), common-centroid on each side.
+
+    P fills the left half and N the right half, with a column of dummies between
+    them. Each P group is point-symmetric about the half's centre site, which
+    holds bit 0, and N is P turned about the array's centre, so a linear
+    gradient cancels in each side's Cx/Ca.
+    """
+    centre = (7, 8)
+    pairs = [(r, c) for r in range(ROWS) for c in range(HALF) if (r, c) < centre]
+    partner = {site: (2 * centre[0] - site[0], 2 * centre[1] - site[1]) for site in pairs}
+    sites = {centre: "0"}
+
+    # take the pair nearest the centre for bit 1
+    nearest = min(pairs, key=lambda s: (abs(s[0] - centre[0]) + abs(s[1] - centre[1]), s))
+    chosen = {"1": [nearest]}
+    free = [s for s in pairs if s != nearest]
+
+    # spread bits 2 to 5 by farthest-point choice, and give Ca the rest
+    for group in ["2", "3", "4", "5"]:
+        chosen[group] = []
+        for _ in range(UNITS[group] // 2):
+            placed = [u for s in chosen[group] for u in (s, partner[s])]
+
+            def spacing(site):
+                if not placed:
+                    return (-abs(site[0] - 3.5) - abs(site[1] - 4), site)
+                return (min(math.hypot(s[0] - u[0], s[1] - u[1]) for u in placed for s in (site, partner[site])), site)
+            best = max(free, key=spacing)
+            chosen[group].append(best)
+            free.remove(best)
+    chosen["A"] = free
+    for group, reps in chosen.items():
+        for site in reps:
+            sites[site] = group
+            sites[partner[site]] = group
+
+    # turn P about the array's centre for N
+    placement = {}
+    for (r, c), group in sites.items():
+        placement[(r + 1, c + 1)] = ("P", group)
+        placement[(RING_TOP - 1 - r, RING_RIGHT - 1 - c)] = ("N", group)
+    for side in "PN":
+        for group in GROUPS:
+            count = sum(1 for v in placement.values() if v == (side, group))
+            assert count == UNITS[group], (side, group, count)
+    return placement
+
+
+def site_origin(i, j):
+    """MIM corner of site (i, j); the units sit at i = 1..15, j = 1..17 and 19..35."""
+    return j * PITCH, i * PITCH
+
+
+def track_x(j, slot):
+    """Centre of a bottom-plate track under column j."""
+    return j * PITCH - 0.25 + 0.45 * slot
+
+
+# Switch rows
+ROW_TAP = (0.0, 1.0)
+NMOS_B = (1.25, 1.55)
+NMOS_Y = 2.3
+A_RAIL = (3.2, 3.5)
+PMOS_TOP = 5.2
+PMOS_B = (5.95, 6.25)
+WELL_TAP = (6.7, 7.7)
+WELL = (3.69, 7.94)
+ROW_HEIGHT = 7.94
+
+
+def switch_sizes(units):
+    fingers = max(1, units // 2)
+    return fingers, 0.3 if units == 1 else 0.6, 0.6 if units == 1 else 1.2
+
+
+def switch_length(units):
+    fingers = switch_sizes(units)[0]
+    return 0.51 * fingers + 0.3
+
+
+def draw_switch(cell, devices, x, units, lane):
+    """Transmission gate with its origin at (x, 0) in row coordinates.
+
+    Returns the x of its signal drop, NMOS gate drop, PMOS gate drop and bottom-plate riser.
+    """
+    fingers, width_n, width_p = switch_sizes(units)
+    length = switch_length(units)
+    cell.add(gdstk.Reference(devices[f"nmos_{units}"], (x, NMOS_Y)))
+    cell.add(gdstk.Reference(devices[f"pmos_{units}"], (x, PMOS_TOP - width_p)))
+    strips = [x + 0.07 + 0.51 * k for k in range(fingers + 1)]
+
+    # join the source and drain strips
+    for k, left in enumerate(strips):
+        if k % 2 == 0:
+            metal(cell, "Metal1", left, A_RAIL[1], left + 0.16, NMOS_Y + width_n - 0.1)
+            metal(cell, "Metal1", left, A_RAIL[0], left + 0.16, PMOS_TOP - width_p + 0.1)
+        else:
+            metal(cell, "Metal1", left, NMOS_B[0], left + 0.16, NMOS_Y + 0.1)
+            metal(cell, "Metal1", left, PMOS_TOP - 0.1, left + 0.16, PMOS_B[1])
+    even = strips[0::2]
+    odd = strips[1::2]
+    metal(cell, "Metal1", even[0] - 0.1, A_RAIL[0], even[-1] + 0.26, A_RAIL[1])
+    metal(cell, "Metal1", odd[0] - 0.1, NMOS_B[0], (x + length + 1.2) if lane else odd[-1] + 0.26, NMOS_B[1])
+    metal(cell, "Metal1", odd[0] - 0.1, PMOS_B[0], odd[-1] + 0.26, PMOS_B[1])
+
+    # tie the NMOS gates on the channel side and contact them on the left
+    last_gate = x + 0.47 + 0.51 * (fingers - 1)
+    box(cell, POLY, x - 0.60, NMOS_Y - 0.50, last_gate, NMOS_Y - 0.14)
+    box(cell, CONT, x - 0.50, NMOS_Y - 0.40, x - 0.34, NMOS_Y - 0.24)
+    metal(cell, "Metal1", x - 0.57, NMOS_Y - 0.47, x - 0.27, NMOS_Y - 0.17)
+    via(cell, "Via1", x - 0.42, NMOS_Y - 0.32)
+
+    # tie the PMOS gates on the far side and contact them on the right
+    box(cell, POLY, x + 0.34, PMOS_TOP + 0.14, x + length + 0.60, PMOS_TOP + 0.50)
+    box(cell, CONT, x + length + 0.34, PMOS_TOP + 0.24, x + length + 0.50, PMOS_TOP + 0.40)
+    metal(cell, "Metal1", x + length + 0.27, PMOS_TOP + 0.17, x + length + 0.57, PMOS_TOP + 0.47)
+    via(cell, "Via1", x + length + 0.42, PMOS_TOP + 0.32)
+
+    # link the two bottom-plate rails, and drop the signal rail
+    riser = odd[0] + 0.08
+    metal(cell, "Metal2", riser - 0.14, NMOS_B[0], riser + 0.14, PMOS_B[1])
+    via(cell, "Via1", riser, sum(NMOS_B) / 2)
+    via(cell, "Via1", riser, sum(PMOS_B) / 2)
+    drop = even[0] + 0.08
+    via(cell, "Via1", drop, sum(A_RAIL) / 2)
+    if lane:
+        via(cell, "Via1", x + length + 1.0, sum(NMOS_B) / 2)
+    return drop, x - 0.42, x + length + 0.42, x + length + 1.0 if lane else riser
+
+
+def draw_row(cell, devices, switches, lane, x_start, x_end):
+    """One row of switches with its taps; returns the drop points of each switch."""
+    points = []
+    x = x_start
+    for units in switches:
+        points.append(draw_switch(cell, devices, x, units, lane))
+        x += switch_length(units) + 2.2
+    assert x <= x_end, "switch row too long"
+
+    # taps and rails along the row
+    metal(cell, "Metal1", x_start - 8.0, ROW_TAP[0], x_end, ROW_TAP[1])
+    metal(cell, "Metal1", x_start - 8.0, WELL_TAP[0], x_end, WELL_TAP[1])
+    box(cell, NWELL, x_start - 1.5, WELL[0], x_end, WELL[1])
+    tap = x_start - 1.0
+    while tap + 1.0 <= x_end:
+        cell.add(gdstk.Reference(devices["ptap"], (tap, ROW_TAP[0])))
+        cell.add(gdstk.Reference(devices["ntap"], (tap, WELL_TAP[0])))
+        tap += 4.0
+    return points
+
+
+def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_start, x_end):
+    """Bottom-plate buses, two switch rows and the channel between them.
+
+    Local y rises toward the array. switches_* list the units of each switch,
+    and nets gives for each row and switch its (signal, NMOS gate, PMOS gate, bus).
+    """
+    edge = gdstk.Cell(name)
+    channel_top = -0.6
+    track_y = {line: channel_top - 0.25 - 0.5 * t for t, line in enumerate(lines)}
+    channel_bottom = channel_top - 0.5 * len(lines)
+    row_b_base = channel_bottom - 0.6
+    bus_y = {bus: ROW_HEIGHT + 1.2 + 0.9 * b for b, bus in enumerate(buses)}
+
+    # channel tracks
+    for line, y in track_y.items():
+        metal(edge, "Metal3", -14.0, y - 0.12, x_end, y + 0.12)
+
+    # bottom-plate buses
+    for bus, y in bus_y.items():
+        metal(edge, "Metal3", 0.0, y - 0.15, x_end - 2.0, y + 0.15)
+
+    # row A above the channel, row B mirrored below it
+    row_a = gdstk.Cell(name + "_row_a")
+    points_a = draw_row(row_a, devices, switches_a, False, x_start, x_end)
+    row_b = gdstk.Cell(name + "_row_b")
+    points_b = draw_row(row_b, devices, switches_b, True, x_start, x_end)
+    edge.add(gdstk.Reference(row_a, (0, 0)))
+    edge.add(gdstk.Reference(row_b, (0, row_b_base), x_reflection=True))
+
+    # drop signals and gates into the channel, raise bottom plates to their buses
+    for points, row_nets, mirror in ((points_a, nets[0], False), (points_b, nets[1], True)):
+        for (drop, gate_n, gate_p, riser), (signal, on, on_b, bus) in zip(points, row_nets):
+            def row_y(y):
+                return row_b_base - y if mirror else y
+            toward = 1 if mirror else -1
+            for x, y_from, line in ((drop, sum(A_RAIL) / 2, signal), (gate_n, NMOS_Y - 0.32, on),
+                                    (gate_p, PMOS_TOP + 0.32, on_b)):
+                metal(edge, "Metal2", x - 0.14, row_y(y_from) - 0.15 * toward, x + 0.14, track_y[line] + 0.15 * toward)
+                via(edge, "Via2", x, track_y[line])
+            start = row_y(sum(NMOS_B) / 2 if mirror else sum(PMOS_B) / 2) - 0.15
+            metal(edge, "Metal2", riser - 0.14, start, riser + 0.14, bus_y[bus] + 0.15)
+            via(edge, "Via2", riser, bus_y[bus])
+    return edge, track_y, bus_y, row_b_base
+
+
+def main():
+    os.makedirs(OUTPUT.parent, exist_ok=True)
+    kit = gdstk.read_gds(str(PCELLS))
+    devices = {c.name[4:]: c for c in kit.cells if c.name.startswith("kit_")}
+
+    # strip the PCells' own labels, pin shapes and odd markers
+    for c in devices.values():
+        c.remove(*[p for p in c.polygons if p.datatype == 2 or (p.layer == 40 and "pmos" in c.name) or p.layer == 32])
+        c.remove(*c.labels)
+
+    library = gdstk.Library("fine_array")
+    top = gdstk.Cell("fine_array")
+    placement = place_units()
+    print(f"placed {len(placement)} units")
+    unit = devices["cmim"]
+
+    # units, dummies and bottom-plate vias
+    for i in range(RING_TOP + 1):
+        for j in range(RING_RIGHT + 1):
+            x, y = site_origin(i, j)
+            top.add(gdstk.Reference(unit, (x, y)))
+            if (i, j) in placement:
+                side, group = placement[(i, j)]
+                via(top, "Via4", track_x(j, GROUPS.index(group)), y + 1.0)
+
+    # dummy ring and middle column, both plates on VSS
+    right, upper = RING_RIGHT * PITCH + 2.6, RING_TOP * PITCH + 2.6
+    for j in (0, SPLIT, RING_RIGHT):
+        metal(top, "Metal5", j * PITCH - 0.6, -0.6, j * PITCH + 2.6, upper)
+        metal(top, "TopMetal1", j * PITCH + 0.05, 0.05, j * PITCH + 1.95, RING_TOP * PITCH + 1.95)
+    for i in (0, RING_TOP):
+        metal(top, "Metal5", -0.6, i * PITCH - 0.6, right, i * PITCH + 2.6)
+        metal(top, "TopMetal1", 0.05, i * PITCH + 0.05, RING_RIGHT * PITCH + 1.95, i * PITCH + 1.95)
+
+    # tie the dummies to VSS at both ends
+    for x, bar in ((-1.6, 1.0), (right + 1.0, RING_RIGHT * PITCH + 1.0)):
+        metal(top, "Metal5", x - 1.0, -0.6, x + 1.0, upper)
+        metal(top, "TopMetal1", min(x - 1.0, bar), 0.05, max(x + 1.0, bar), RING_TOP * PITCH + 1.95)
+        for i in range(RING_TOP + 1):
+            y = i * PITCH + 1.0
+            via(top, "TopVia1", x, y)
+            for name in ("Via4", "Via3", "Via2"):
+                via(top, name, x, y)
+            for name in ("Metal4", "Metal3", "Metal2"):
+                metal(top, name, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    for i in range(RING_TOP + 1):
+        y = i * PITCH + 1.0
+        metal(top, "Metal2", -4.6, y - 0.15, -1.3, y + 0.15)
+
+    # summing-node strips over each column, each half tied by its own TopMetal2 bus
+    centre_y = 8 * PITCH + 1.0
+    sum_y = {"P": centre_y - PITCH, "N": centre_y + PITCH}
+    for j in list(range(1, SPLIT)) + list(range(SPLIT + 1, RING_RIGHT)):
+        x, _ = site_origin(0, j)
+        side = "P" if j < SPLIT else "N"
+        metal(top, "TopMetal1", x + 0.18, PITCH + 0.37, x + 1.82, ROWS * PITCH + 1.63)
+        metal(top, "TopMetal1", x + 0.05, sum_y[side] - 0.95, x + 1.95, sum_y[side] + 0.95)
+        via(top, "TopVia2", x + 1.0, sum_y[side])
+    metal(top, "TopMetal2", -14.0, sum_y["P"] - 1.0, (SPLIT - 1) * PITCH + 2.0, sum_y["P"] + 1.0)
+    pin(top, "TopMetal2", "SP", -14.0, sum_y["P"] - 1.0, -12.0, sum_y["P"] + 1.0)
+    metal(top, "TopMetal2", (SPLIT + 1) * PITCH, sum_y["N"] - 1.0, right + 14.0, sum_y["N"] + 1.0)
+    pin(top, "TopMetal2", "SN", right + 12.0, sum_y["N"] - 1.0, right + 14.0, sum_y["N"] + 1.0)
+
+    # bottom-plate tracks under each column
+    lowest = {}
+    for (i, j), (side, group) in placement.items():
+        lowest.setdefault((j, group), []).append(i)
+
+    x_start, x_end = 4.0, right + 14.0
+    # Both rows drop their signal at the same x, so each row's signal track must lie
+    # on its own side of the other row's, or the two drops overlap.
+    ca_lines = ["VIP", "VOP", "SAMPLEA", "VIN", "VON", "SAMPLEA_B", "HOLDA", "HOLDA_B", "P2A", "VCMI"]
+    ca_nets = ([("VIP", "SAMPLEA", "SAMPLEA_B", "BOTPA"), ("VOP", "HOLDA", "HOLDA_B", "BOTPA")],
+               [("VIN", "SAMPLEA", "SAMPLEA_B", "BOTNA"), ("VON", "HOLDA", "HOLDA_B", "BOTNA")])
+    bit_lines = ["VIP", "VON", "VCM", "VIN", "VOP"] + [f"{kind}{bit}{suffix}" for bit in range(6)
+                                                      for kind in ("SAMPLE", "HOLD", "SEL") for suffix in ("", "_B")]
+    bit_switches = [2 ** (bit) for bit in range(6) for _ in range(3)]
+    bit_nets = ([], [])
+    for bit in range(6):
+        bit_nets[0].extend([("VIP", f"SAMPLE{bit}", f"SAMPLE{bit}_B", f"BOTP{bit}"),
+                            ("VON", f"HOLD{bit}", f"HOLD{bit}_B", f"BOTP{bit}"),
+                            ("VCM", f"SEL{bit}_B", f"SEL{bit}", f"BOTP{bit}")])
+        bit_nets[1].extend([("VIN", f"SAMPLE{bit}", f"SAMPLE{bit}_B", f"BOTN{bit}"),
+                            ("VOP", f"HOLD{bit}", f"HOLD{bit}_B", f"BOTN{bit}"),
+                            ("VCM", f"SEL{bit}_B", f"SEL{bit}", f"BOTN{bit}")])
+    bit_buses = [f"BOT{side}{bit}" for bit in range(6) for side in "PN"]
+
+    ca_edge, ca_tracks, ca_buses, ca_base = build_edge(
+        devices, "fine_array_ca", [192, 192], [192, 192], ca_nets, ["BOTPA", "BOTNA"], ca_lines, x_start, x_end)
+    bit_edge, bit_tracks, bit_buses_y, bit_base = build_edge(
+        devices, "fine_array_bits", bit_switches, bit_switches, bit_nets, bit_buses, bit_lines, x_start, x_end)
+
+    # Ca switches below the array, bit switches above it
+    ca_offset = -0.6 - 1.0 - max(ca_buses.values()) - 0.15
+    bit_offset = RING_TOP * PITCH + 2.6 + 1.0 + max(bit_buses_y.values()) + 0.15
+    top.add(gdstk.Reference(ca_edge, (0, ca_offset)))
+    top.add(gdstk.Reference(bit_edge, (0, bit_offset), x_reflection=True))
+
+    # bottom-plate tracks down to the Ca buses and up to the bit buses
+    for (j, group), rows in lowest.items():
+        side = "P" if j < SPLIT else "N"
+        x = track_x(j, GROUPS.index(group))
+        if group == "A":
+            bus = ca_offset + ca_buses["BOT" + side + "A"]
+            top_y = max(rows) * PITCH + 1.15
+            metal(top, "Metal4", x - 0.1, bus - 0.15, x + 0.1, top_y)
+            via(top, "Via3", x, bus)
+        else:
+            bus = bit_offset - bit_buses_y["BOT" + side + group]
+            low_y = min(rows) * PITCH + 0.85
+            metal(top, "Metal4", x - 0.1, low_y, x + 0.1, bus + 0.15)
+            via(top, "Via3", x, bus)
+
+    # supply and shared signal spines on the left
+    spine_x = {"VSS": -4.6, "VDDA": -5.4, "VIP": -6.2, "VIN": -7.0, "VOP": -7.8, "VON": -8.6}
+    low = ca_offset + ca_base - ROW_HEIGHT
+    high = bit_offset - bit_base + ROW_HEIGHT
+    for net, x in spine_x.items():
+        metal(top, "Metal2", x - 0.2, low, x + 0.2, high)
+        pin(top, "Metal2", net, x - 0.2, low, x + 0.2, low + 2.0)
+    for offset, tracks, base, sign in ((ca_offset, ca_tracks, ca_base, 1), (bit_offset, bit_tracks, bit_base, -1)):
+        for net in ("VIP", "VIN", "VOP", "VON"):
+            via(top, "Via2", spine_x[net], offset + sign * tracks[net])
+        for rail, net in ((ROW_TAP, "VSS"), (WELL_TAP, "VDDA")):
+            for y in (offset + sign * sum(rail) / 2, offset + sign * (base - sum(rail) / 2)):
+                metal(top, "Metal1", spine_x[net] - 0.3, y - 0.3, x_start - 4.0, y + 0.3)
+                via(top, "Via1", spine_x[net], y)
+
+    # gate line and VCM ports at the right end of the channels
+    for offset, tracks, sign in ((ca_offset, ca_tracks, 1), (bit_offset, bit_tracks, -1)):
+        for line, y in tracks.items():
+            if line in spine_x:
+                continue
+            yy = offset + sign * y
+            pin(top, "Metal3", line, x_end - 1.0, yy - 0.12, x_end, yy + 0.12)
+
+    # summing-node resets beside each half
+    for side, x in (("P", -12.6), ("N", right + 9.0)):
+        y = sum_y[side]
+        via(top, "TopVia2", x + 1.3, y)
+        metal(top, "TopMetal1", x + 0.3, y - 0.95, x + 2.3, y + 0.95)
+        via(top, "TopVia1", x + 1.3, y)
+        for name, size in (("Metal5", 0.35), ("Metal4", 0.2), ("Metal3", 0.2), ("Metal2", 0.2)):
+            metal(top, name, x + 1.3 - size, y - size, x + 1.3 + size, y + size)
+        for name in ("Via4", "Via3", "Via2", "Via1"):
+            via(top, name, x + 1.3, y)
+        metal(top, "Metal1", x + 0.07, y - 0.2, x + 1.5, y + 0.2)
+
+        # drain on the summing node, source on VCMI, gate on P2A
+        device_y = y + 0.6
+        top.add(gdstk.Reference(devices["nmos_reset"], (x, device_y)))
+        metal(top, "Metal1", x + 0.07, y, x + 0.23, device_y + 0.5)
+        box(top, POLY, x + 0.26, device_y + 1.1, x + 0.56, device_y + 1.56)
+        box(top, CONT, x + 0.33, device_y + 1.30, x + 0.49, device_y + 1.46)
+        metal(top, "Metal1", x - 0.6, device_y + 1.23, x + 0.56, device_y + 1.53)
+        via(top, "Via1", x - 0.4, device_y + 1.38)
+        metal(top, "Metal1", x + 0.51, device_y + 0.35, x + 0.81, device_y + 0.65)
+        via(top, "Via1", x + 0.66, device_y + 0.5)
+        for line, x_line, y_from in (("VCMI", x + 0.66, device_y + 0.5), ("P2A", x - 0.4, device_y + 1.38)):
+            y_track = ca_offset + ca_tracks[line]
+            metal(top, "Metal2", x_line - 0.14, y_track - 0.15, x_line + 0.14, y_from + 0.15)
+            via(top, "Via2", x_line, y_track)
+
+        # tie the bulk to the dummies' VSS stack
+        tie_y = y - PITCH
+        tie_x = -1.6 if side == "P" else right + 1.0
+        top.add(gdstk.Reference(devices["ptap"], (x - 0.5, tie_y - 0.5)))
+        metal(top, "Metal1", min(x - 0.5, tie_x - 0.3), tie_y - 0.3, max(x + 0.5, tie_x + 0.3), tie_y + 0.3)
+        via(top, "Via1", tie_x, tie_y)
+
+    library.add(top)
+    library.add(*top.dependencies(True))
+    library.write_gds(str(OUTPUT))
+    print(f"wrote {OUTPUT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

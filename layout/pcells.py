@@ -1,0 +1,33 @@
+# Kit devices for the fine array
+# Run with: klayout -zz -r layout/pcells.py (KLAYOUT_PATH set to the kit's klayout folder)
+import os
+import pya
+
+units = [1, 2, 4, 8, 16, 32, 192]
+devices = [("cmim", "cmim", {"w": "2u", "l": "2u"}),
+           ("nmos_reset", "nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+           ("ptap", "ptap1", {"w": "1u", "l": "1u"}),
+           ("ntap", "ntap1", {"w": "1u", "l": "1u"})]
+for count in units:
+    fingers = max(1, count // 2)
+    devices.append((f"nmos_{count}", "nmos", {"w": f"{0.3 * count:.1f}u", "l": "0.13u", "ng": str(fingers)}))
+    devices.append((f"pmos_{count}", "pmos", {"w": f"{0.6 * count:.1f}u", "l": "0.13u", "ng": str(fingers)}))
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+library = pya.Library.library_by_name("SG13_dev")
+
+# make each PCell in turn and keep a static copy under its own name
+for name, pcell, params in devices:
+    print(f"pcell {name}: {pcell} {params}")
+    variant = layout.create_cell(pcell, "SG13_dev", params)
+    static = layout.create_cell("kit_" + name)
+    static.copy_tree(variant)
+
+for cell in list(layout.each_cell()):
+    if not cell.name.startswith("kit_"):
+        layout.delete_cell(cell.cell_index())
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/fine_pcells.gds")
+print("wrote build/gds/fine_pcells.gds")

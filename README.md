@@ -105,6 +105,13 @@ signoff sim signoff/doolga.toml blk_opamp_gain --corner ss_hot
 
 `make gmid` rewrites the gm/ID tables in `doc/gmid/` from the kit's models.
 
+The fine array is the one drawn cell. `make layout` writes `build/gds/fine_array.gds`:
+`layout/pcells.py` makes the kit's MOS, tap and MIM PCells in KLayout, and `layout/fine_array.py`
+places and wires them with gdstk, which `.ci/run` installs into `build/venv`. `make check` builds
+the GDS first. `signoff run signoff/fine_array.toml` checks its DRC, LVS, extraction and charge
+ratio, and `signoff extract signoff/fine_array.toml fine_array` runs the match alone in seconds.
+`klayout -zz -r layout/fine_array_png.py` redraws `doc/plots/fine_array_layout.png`.
+
 ## Files
 
 | Path | Contents |
@@ -112,6 +119,7 @@ signoff sim signoff/doolga.toml blk_opamp_gain --corner ss_hot
 | `circuit/` | One block a file, hand-written SPICE. `doolga_core.spice` is the analog top |
 | `benches/` | ngspice testbenches, one for each row of the specification |
 | `scripts/` | Waveform measurements and the gm/ID table |
+| `layout/` | Layout scripts of the fine array |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design notes and gm/ID tables |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
