@@ -98,22 +98,5 @@ xw_hold5 hold5 VSS cparasitic c=20f
 xw_hold5_b hold5_b VSS cparasitic c=20f
 xw_sel5 sel5 VSS cparasitic c=20f
 xw_sel5_b sel5_b VSS cparasitic c=20f
-* array plates and summing-node wiring, until the array is drawn
-xw_fsp_array fsp VSS cparasitic c=40f
-xw_fsn_array fsn VSS cparasitic c=40f
-xw_botpa xfa.botpa VSS cparasitic c=106.4f
-xw_botna xfa.botna VSS cparasitic c=106.4f
-xw_botp0 xfa.botp0 VSS cparasitic c=5.45f
-xw_botn0 xfa.botn0 VSS cparasitic c=5.45f
-xw_botp1 xfa.botp1 VSS cparasitic c=5.9f
-xw_botn1 xfa.botn1 VSS cparasitic c=5.9f
-xw_botp2 xfa.botp2 VSS cparasitic c=6.8f
-xw_botn2 xfa.botn2 VSS cparasitic c=6.8f
-xw_botp3 xfa.botp3 VSS cparasitic c=8.6f
-xw_botn3 xfa.botn3 VSS cparasitic c=8.6f
-xw_botp4 xfa.botp4 VSS cparasitic c=12.2f
-xw_botn4 xfa.botn4 VSS cparasitic c=12.2f
-xw_botp5 xfa.botp5 VSS cparasitic c=19.4f
-xw_botn5 xfa.botn5 VSS cparasitic c=19.4f
 
 .ends doolga_core
