@@ -36,11 +36,12 @@ f = code mod 64.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire and plate loads; no
-layout is drawn yet), from one `signoff run signoff/doolga.toml` over the four locked corners
-(tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst corner
-is given. Rows that the specification judges on the extracted core are met on the schematic
-only, and the drawn core stands in `signoff/pending`.
+Every figure below is from the schematic (transistors with estimated wire and plate loads), from
+one `signoff run signoff/doolga.toml` over the four locked corners (tt 1.2 V 27 C; ss_hot
+1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C) made before the fine array was drawn. The
+worst corner is given. Every whole-circuit row now simulates the extracted fine array, whose
+own figures are in `doc/datasheet.md`. On it, `function` at tt gives -0.011 dB and `gain` at
+code 255 and ss_cold gives -0.030 dB (`signoff sim`, extracted array).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

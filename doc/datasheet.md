@@ -4,7 +4,8 @@ Doolga is a fully differential switched-capacitor PGA for IHP SG13G2. It gives 0
 256 dB-linear steps at 2 MS/s from a 1.08 to 1.32 V supply over 0 to 85 C. The whole-circuit
 results are in the README. This sheet gives the pins, the operating conditions and the figures
 of each block. Every figure here is from the schematic (transistors with estimated wire and
-plate loads), with the deck that made it.
+plate loads), with the deck that made it, except those of the fine array layout, which are
+extracted.
 
 ## Pins of the analog core
 
@@ -46,7 +47,8 @@ Order in each cell: tt / ss_hot / ss_cold / ff_hot.
 | bias | supply current | 41 / 42 / 31 / 61 uA | `benches/blocks/opamp_power.sp` |
 | bias | VCMI | 0.54 / 0.37 / 0.41 / 0.63 V | `benches/blocks/opamp_power.sp` |
 | both op-amps | tail PMOS VSD | 0.27 / 0.29 / 0.21 / 0.39 V | `benches/stability.sp` |
-| fine_array | summing-node parasitic, share of Ca | 3.4% at every corner | `benches/blocks/fine_array_load.sp` |
+| fine_control | slowest gate edge, 10 to 90%, Ca and bit 5 | 0.33 ns at ss_cold | `benches/blocks/fine_control.sp` |
+| fine_control | VDDD current in power-down, clock stopped | 0.12 uA at ff_hot | `benches/blocks/fine_control.sp` |
 | clkgen | non-overlap of p1 and p2, least | 1.66 / 1.80 / 1.75 / 1.83 ns | `benches/blocks/clkgen_tran.sp` |
 | clkgen | non-overlap of p1 and p2, greatest | 2.48 / 2.82 / 2.80 / 2.62 ns | `benches/blocks/clkgen_tran.sp` |
 | clkgen | lead of p1a and p2a | 0.78 / 0.96 / 0.99 / 0.76 ns | `benches/blocks/clkgen_tran.sp` |
@@ -57,6 +59,32 @@ Order in each cell: tt / ss_hot / ss_cold / ff_hot.
 The op-amps are PMOS-input folded cascodes whose NMOS and PMOS cascodes are gain-boosted,
 because sg13_lv_nmos has an intrinsic gain of only 20 to 30 near VDS = 0.2 V (`doc/gmid`).
 VCMI tracks the supply and the PMOS threshold so that the op-amp tail keeps at least 0.2 V.
+
+## Fine array layout
+
+![Fine array layout](plots/fine_array_layout.png)
+
+The fine array is the one drawn cell, and the figures in this section are from its extraction.
+Its 510 unit MIMs stand in 15 rows. P fills the left 17 columns and N the right 17, with a
+column of dummies between the halves and a ring of dummies around them, both plates of every
+dummy on VSS. Each half is common-centroid about its own centre unit, which is bit 0, so a
+linear gradient cancels in each side's Cx/Ca. The top plates join through a TopMetal1 strip
+over each column and one TopMetal2 bus for each half. The bottom plates run on Metal4 tracks
+under the columns to Metal3 buses. The Ca switches stand in two rows below the array and the
+Cx switches in two rows above it, the P row nearer the array in each pair.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 21781 um2 | `signoff run signoff/fine_array.toml` |
+| wiring capacitance, whole cell | 3537 fF | same run |
+| charge ratio (Ca+Cx)/(Ca-Cx) minus nominal, codes 1, 32, 63 | -0.119% worst (ss_cold, code 63) | same run, four corners |
+| summing-node parasitic, share of Ca | 101 fF, 8.35% at tt | `signoff sim signoff/doolga.toml blk_fine_array_load --corner tt` |
+
+The summing-node figure holds both summing nodes with one source and counts everything on them
+but the 255 units, including 58 fF from each top-plate strip to its Ca bottom plates. The
+charge-ratio bench holds the summing nodes with a source, steps the inputs in the sample phase
+and the outputs in opposite directions in the hold phase, and compares the two charges with
+(192+f)/(192-f).
 
 ## Plots
 

@@ -92,6 +92,41 @@ pass a latch transparent in p1 and then one transparent in p2. A copy with the f
 transparent gave gains of 1.328 and 1.488 in place of 1.977 and 1.000 with the word alternating
 between 63 and 0.
 
+### Summing nodes coupled to the other side
+The first layout interleaved P and N column by column. Its extraction gave 134 fF between SP and
+SN, and each top-plate strip also coupled to the other side's bottom plates, which act as extra
+positive feedback. The charge ratio at code 63 came out 1.94% above nominal (`signoff sim
+signoff/fine_array.toml ratio --corner tt --at code=63`, extracted). P now fills the left half
+and N the right half, with a column of dummies between them and each half common-centroid about
+its own centre. The ratio error fell to -0.05% in the same run.
+
+### Signal drops of the two switch rows shorted VOP and VON
+Both switch rows drop their signal terminal into the channel at the same x. In the first draft
+the bit channel listed VOP above VON, so the P row's hold drop (VON) ran past the N row's hold
+track (VOP) and joined the two outputs. The channel now lists each row's signal tracks on its
+own side of the other row's (VIP, VON, VCM, VIN, VOP).
+
+### nBuLay notches at the well taps
+The kit's ntap1 PCell draws its own nBuLay square, and the DRC deck grows nBuLay inside every
+NWell wider than about 3 um. Their union left notches under 1 um in the switch rows (NBL.a). The
+layout script drops the PCell's nBuLay.
+
+### TopMetal1 landing next to a MIM
+The wider TopMetal1 landing under each TopVia2 first lay across the gap between two rows, 0.25 um
+from the next MIM, where MIM.e asks 0.6 um. The summing-node vias now sit on units of the rows
+just below and above the middle row, so the landing lies on the MIM.
+
+## Fine array control
+
+### Power-down leakage of the gate drivers
+With the clock stopped and PD high, fine_control first drew 0.37 uA from VDDD at ff_hot, most of
+it in the wide Ca gate drivers, whose every stage has one device off. Every PMOS is now 0.18 um
+long, which leaks much less with its gate off, and the Ca drivers are about half as
+wide, since their edges had margin. The block now draws 0.12 uA with its slowest gate edge at
+0.33 ns at ss_cold (`blk_fine_control` at ff_hot and ss_cold, schematic). This is still over
+the 0.1 uA aimed at. The rest is mostly NMOS leakage, and longer sg13_lv_nmos leak more here, so
+the NMOS stay at 0.13 um.
+
 ## Clock generator
 
 ### Non-overlap spread too wide
