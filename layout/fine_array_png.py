@@ -1,5 +1,4 @@
 # Fine array picture for the datasheet
-# Run with: klayout -zz -r layout/fine_array_png.py
 import os
 import pya
 

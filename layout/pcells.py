@@ -1,5 +1,4 @@
 # Kit devices for the fine array
-# Run with: klayout -zz -r layout/pcells.py (KLAYOUT_PATH set to the kit's klayout folder)
 import os
 import pya
 
@@ -15,7 +14,6 @@ for count in units:
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
-library = pya.Library.library_by_name("SG13_dev")
 
 # make each PCell in turn and keep a static copy under its own name
 for name, pcell, params in devices:
