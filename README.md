@@ -36,11 +36,12 @@ f = code mod 64.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire and plate loads; no
-layout is drawn yet), from one `signoff run signoff/doolga.toml` over the four locked corners
-(tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst corner
-is given. Rows that the specification judges on the extracted core are met on the schematic
-only, and the drawn core stands in `signoff/pending`.
+Every figure below is from the schematic (transistors with estimated wire and plate loads), from
+one `signoff run signoff/doolga.toml` over the four locked corners (tt 1.2 V 27 C; ss_hot
+1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C) made before the fine array was drawn. The
+worst corner is given. Every whole-circuit row now simulates the extracted fine array, whose
+own figures are in `doc/datasheet.md`. On it, `function` at tt gives -0.011 dB and `gain` at
+code 255 and ss_cold gives -0.030 dB (`signoff sim`, extracted array).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -109,6 +110,13 @@ signoff sim signoff/doolga.toml blk_opamp_gain --corner ss_hot
 
 `make gmid` rewrites the gm/ID tables in `doc/gmid/` from the kit's models.
 
+The fine array is the one drawn cell. `make layout` writes `build/gds/fine_array.gds`:
+`layout/pcells.py` makes the kit's MOS, tap and MIM PCells in KLayout, and `layout/fine_array.py`
+places and wires them with gdstk, which `.ci/run` installs into `build/venv`. `make check` builds
+the GDS first. `signoff run signoff/fine_array.toml` checks its DRC, LVS, extraction and charge
+ratio, and `signoff extract signoff/fine_array.toml fine_array` runs the match alone in seconds.
+`klayout -zz -r layout/fine_array_png.py` redraws `doc/plots/fine_array_layout.png`.
+
 ## Files
 
 | Path | Contents |
@@ -116,6 +124,7 @@ signoff sim signoff/doolga.toml blk_opamp_gain --corner ss_hot
 | `circuit/` | One block a file, hand-written SPICE. `doolga_core.spice` is the analog top |
 | `benches/` | ngspice testbenches, one for each row of the specification |
 | `scripts/` | Waveform measurements and the gm/ID table |
+| `layout/` | Layout scripts of the fine array |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design notes and gm/ID tables |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
