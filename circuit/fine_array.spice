@@ -43,6 +43,8 @@ X2 PLUS MINUS fine_group_64
 
 * transmission gates, 0.3u/0.6u for each unit they switch
 * The PMOS is twice the NMOS, which gives 256 kOhm and 1.8 ns with one unit at ss_cold.
+* Fingers are 2.4 um (NMOS) and 4.8 um (PMOS) at most, as drawn: few fingers keep the
+* extracted netlist, which holds each finger as a device, quick to simulate.
 .subckt fine_switch_1 A B ON ONB VDDA VSS
 XN A ON B VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one unit
 XP A ONB B VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 $ one unit
@@ -54,28 +56,28 @@ XP A ONB B VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 $ two units
 .ends fine_switch_2
 
 .subckt fine_switch_4 A B ON ONB VDDA VSS
-XN A ON B VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 $ four units
-XP A ONB B VDDA sg13_lv_pmos w=2.4u l=0.13u ng=2 $ four units
+XN A ON B VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ four units
+XP A ONB B VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 $ four units
 .ends fine_switch_4
 
 .subckt fine_switch_8 A B ON ONB VDDA VSS
-XN A ON B VSS sg13_lv_nmos w=2.4u l=0.13u ng=4 $ eight units
-XP A ONB B VDDA sg13_lv_pmos w=4.8u l=0.13u ng=4 $ eight units
+XN A ON B VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 $ eight units
+XP A ONB B VDDA sg13_lv_pmos w=4.8u l=0.13u ng=1 $ eight units
 .ends fine_switch_8
 
 .subckt fine_switch_16 A B ON ONB VDDA VSS
-XN A ON B VSS sg13_lv_nmos w=4.8u l=0.13u ng=8 $ 16 units
-XP A ONB B VDDA sg13_lv_pmos w=9.6u l=0.13u ng=8 $ 16 units
+XN A ON B VSS sg13_lv_nmos w=4.8u l=0.13u ng=2 $ 16 units
+XP A ONB B VDDA sg13_lv_pmos w=9.6u l=0.13u ng=2 $ 16 units
 .ends fine_switch_16
 
 .subckt fine_switch_32 A B ON ONB VDDA VSS
-XN A ON B VSS sg13_lv_nmos w=9.6u l=0.13u ng=16 $ 32 units
-XP A ONB B VDDA sg13_lv_pmos w=19.2u l=0.13u ng=16 $ 32 units
+XN A ON B VSS sg13_lv_nmos w=9.6u l=0.13u ng=4 $ 32 units
+XP A ONB B VDDA sg13_lv_pmos w=19.2u l=0.13u ng=4 $ 32 units
 .ends fine_switch_32
 
 .subckt fine_switch_192 A B ON ONB VDDA VSS
-XN A ON B VSS sg13_lv_nmos w=57.6u l=0.13u ng=96 $ 192 units
-XP A ONB B VDDA sg13_lv_pmos w=115.2u l=0.13u ng=96 $ 192 units
+XN A ON B VSS sg13_lv_nmos w=57.6u l=0.13u ng=24 $ 192 units
+XP A ONB B VDDA sg13_lv_pmos w=115.2u l=0.13u ng=24 $ 192 units
 .ends fine_switch_192
 
 .subckt fine_array VDDA VSS VIP VIN VOP VON VCM VCMI SP SN P2A

@@ -121,21 +121,25 @@ def track_x(j, slot):
     return j * PITCH - 0.25 + 0.45 * slot
 
 
-# Switch rows
+# Switch rows: NMOS fingers of 2.4 um at most and PMOS fingers twice as wide
+FINGER_N = 2.4
+FINGER_P = 2 * FINGER_N
 ROW_TAP = (0.0, 1.0)
 NMOS_B = (1.25, 1.55)
 NMOS_Y = 2.3
-A_RAIL = (3.2, 3.5)
-PMOS_TOP = 5.2
-PMOS_B = (5.95, 6.25)
-WELL_TAP = (6.7, 7.7)
-WELL = (3.69, 7.94)
-ROW_HEIGHT = 7.94
+A_RAIL = (NMOS_Y + FINGER_N + 0.3, NMOS_Y + FINGER_N + 0.6)
+PMOS_TOP = A_RAIL[1] + 0.5 + FINGER_P
+PMOS_B = (PMOS_TOP + 0.75, PMOS_TOP + 1.05)
+WELL_TAP = (PMOS_B[1] + 0.45, PMOS_B[1] + 1.45)
+WELL = (A_RAIL[1] + 0.19, WELL_TAP[1] + 0.24)
+ROW_HEIGHT = WELL[1]
 
 
 def switch_sizes(units):
-    fingers = max(1, units // 2)
-    return fingers, 0.3 if units == 1 else 0.6, 0.6 if units == 1 else 1.2
+    """Fingers and finger widths of a switch for this many units, as in layout/pcells.py."""
+    fingers = max(1, units // 8)
+    width_n = 0.3 * units / fingers
+    return fingers, width_n, 2 * width_n
 
 
 def switch_length(units):

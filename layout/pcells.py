@@ -7,8 +7,10 @@ devices = [("cmim", "cmim", {"w": "2u", "l": "2u"}),
            ("nmos_reset", "nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
            ("ptap", "ptap1", {"w": "1u", "l": "1u"}),
            ("ntap", "ntap1", {"w": "1u", "l": "1u"})]
+# Fingers of 2.4 um (NMOS) and 4.8 um (PMOS) at most: 0.3 um of NMOS width for each unit,
+# and few fingers, because the extracted netlist holds each finger as its own device.
 for count in units:
-    fingers = max(1, count // 2)
+    fingers = max(1, count // 8)
     devices.append((f"nmos_{count}", "nmos", {"w": f"{0.3 * count:.1f}u", "l": "0.13u", "ng": str(fingers)}))
     devices.append((f"pmos_{count}", "pmos", {"w": f"{0.6 * count:.1f}u", "l": "0.13u", "ng": str(fingers)}))
 
