@@ -43,3 +43,17 @@ def test_report_failed_run_is_a_miss():
     text, misses = crossings.report([("bias", "startup", {}, 1, {}, "build/x")])
     assert "The run failed" in text
     assert misses
+
+
+def test_parse_figures_keeps_ranges():
+    text = "blk_clkgen_tran ff_hot_lowv: gap=1.67e-09..2.34e-09, nonoverlap_min_ns=1.67\n"
+    assert crossings.parse_figures(text, "blk_clkgen_tran") == {
+        "ff_hot_lowv": {"gap": (1.67e-09, 2.34e-09), "nonoverlap_min_ns": 1.67}}
+    text, _ = crossings.report([("clkgen", "blk_clkgen_tran", {}, 0,
+                                 {"ff_hot_lowv": {"gap": (1.67e-09, 2.34e-09)}}, "build/x")])
+    assert "1.67e-09 to 2.34e-09" in text
+
+
+def test_parse_figures_garbled_range_fails():
+    with pytest.raises(ValueError):
+        crossings.parse_figures("blk_clkgen_tran tt_wcs: gap=1e-9..fast", "blk_clkgen_tran")

@@ -202,6 +202,23 @@ The wider TopMetal1 landing under each TopVia2 first lay across the gap between 
 from the next MIM, where MIM.e asks 0.6 um. The summing-node vias now sit on units of the rows
 just below and above the middle row, so the landing lies on the MIM.
 
+### Extracted array slow to simulate
+The first drawn switches had fingers of 0.6 um (NMOS) and 1.2 um (PMOS), and the extraction
+holds each finger as its own device, so the extracted fine_array had 1154 transistors where the
+schematic has 82 switch devices. The whole-circuit settling deck at ss_cold took 2.7 times as
+long as with the same netlist with its fingers merged (ngspice alone on the two netlists, 161 s
+of CPU with the fingers merged), and the settled figures agreed within 4 ns. The switches are
+now drawn with fingers of 2.4 um and 4.8 um at most, and the extracted array has 314
+transistors. The array grew from 21781 to 25241 um2, because the switch rows are taller.
+
+### Fine settling with the drawn array
+At ss_cold the fine stage settled in 97 ns on the schematic and in 196 ns with the extracted
+array, which made it slower than the coarse stage (`signoff sim signoff/doolga.toml settling
+--corner ss_cold`, with and without `--schematic`). The extraction puts 224 fF of wiring on
+VOP and 186 fF on VON, and 104 fF between the Ca and bit 5 bottom plates of each side, which
+sit on opposite outputs in the hold phase. The settling row is still met, and no layout change
+was made for it; the figures at every corner are in the README.
+
 ## Fine array control
 
 ### Power-down leakage of the gate drivers
