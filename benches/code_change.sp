@@ -1,6 +1,8 @@
 * Doolga gain word changed every sample
 
 .include benches/harness.spice
+* the word changes inside the run, which needs the project's tighter tolerance
+.option reltol=1e-4
 .param tper=500n
 * word delay after each rising edge, both ends of the logic's range
 * The first six words arrive early and the second six late, so every
@@ -33,7 +35,7 @@ Bsn src_n 0 V = vdd/2 - 0.5*v(vd)
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
-tran 0.2n 7.52u 0 1n uic
+tran 0.2n 7.52u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)

@@ -11,14 +11,14 @@ Vpd pd_s 0 0
 * preset released 0.5 ns after the third rising edge, as the logic does
 Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 
-* eight levels up to 90% of the 0.8 Vpp output
+* two levels, 90% and 68% of the 0.8 Vpp output, for slope and offset
 .param amp={0.36/gnom}
 .include benches/input_steps.spice
 
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
-tran 0.2n 5.52u 0 1n uic
+tran 0.2n 2.52u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)

@@ -1,6 +1,8 @@
 * Doolga gain step across a coarse boundary
 
 .include benches/harness.spice
+* the word changes inside the run, which needs the project's tighter tolerance
+.option reltol=1e-4
 .param tper=500n
 * code-1 for two samples, then code, switched 0.5 ns after a rising edge
 .param word={code} word_a={code-1} word_b={code} t_switch={4.5*tper+0.5n}
@@ -18,7 +20,7 @@ Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
-tran 0.2n 3.52u 0 1n uic
+tran 0.2n 3.52u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)

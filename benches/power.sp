@@ -16,7 +16,7 @@ Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd)
-tran 0.2n 3.5u 0 1n uic
+tran 0.2n 3.5u 0 2n uic
 * average over two whole periods after the preset
 let power_a = -i(vdda) * v(vdda) * 1e6
 let power_d = -i(vddd) * v(vddd) * 1e6

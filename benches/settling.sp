@@ -1,6 +1,8 @@
 * Doolga settling at code 255
 
 .include benches/harness.spice
+* the waveform itself is measured, so keep the project's tighter tolerance
+.option reltol=1e-4
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice

@@ -1,6 +1,8 @@
 * Doolga distortion at code 255
 
 .include benches/harness.spice
+* harmonics near -100 dBc need the project's tighter tolerance
+.option reltol=1e-4
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
@@ -19,7 +21,7 @@ Bsn src_n 0 V = vdd/2 - 0.5*v(vd)
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn)
-tran 0.2n 18.02u 0 1n uic
+tran 0.2n 18.02u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn)
