@@ -40,6 +40,44 @@ settling at tt 171.43 ns against 171.35 ns, the 191 to 192 step at ss_cold 0.091
 0.0909 dB, and the gain error at code 255 at tt -0.0188 dB against -0.0187 dB (schematic,
 `signoff sim` of each bench before and after).
 
+### CI over its budget again with the drawn array
+With the extracted array in every whole-circuit row, each run cost more: the settling deck at
+ss_cold took 429 s against 163 s on the schematic (`signoff sim` with and without
+`--schematic`, eight runs at once). Most of it was the array's fingers, each extracted as its
+own device (see "Extracted array slow to simulate" under Fine array), and the switches are now
+drawn with a quarter of the fingers. The decks then changed as follows, each checked against
+its earlier figure (`signoff sim`, extracted array):
+- KLU as the matrix solver in the harness: gain at code 255 and tt 166 s of CPU against 184 s
+  with ngspice's default solver, figure -0.015673 dB against -0.015669 dB (ngspice alone on
+  the run's netlist).
+- ngspice's default reltol of 1e-3 in the decks where the word holds still (gain, function,
+  power, pd, wake-up): gain at code 255 moved by 6e-6 dB at ss_hot (-0.024376 dB against
+  -0.024382 dB) and by 1.5e-5 dB at ss_cold, at 0.55 times the CPU time. The decks that
+  change the word, time a waveform or read a residue near -100 dBc (gain_step, code_change,
+  settling, thd) keep 1e-4 (next entry).
+- A maximum step of 2 ns where no edge is timed: gain at code 255 and tt moved by 2e-6 dB at
+  0.9 times the CPU time.
+- The function row on two levels, as the gain row: -0.00698 dB against -0.00716 dB on eight
+  levels at tt.
+- The wake-up deck ends 5.77 us after the release in place of 7.77 us, which still leaves two
+  samples after the 5 us limit: 3.2485 us at ss_cold in both.
+
+### Code change at ngspice's default tolerance
+At reltol 1e-3 the code_change row gave 0.524 dB at tt. One output, code 192 held in p1 while
+the word changed to 255 20 ns after the rising edge, moved by 8.5% when the word changed and
+stayed there, which is what bit 3 of Cx switching in would give ((192+8)/(192-8)). At 1e-4
+the same run shows a few millivolts of kick that settles out, and all twelve samples are within
+0.02 dB. The second latch of each bit in fine_control is closed in p1, and the change at its input,
+the output of the first latch, couples into its held state; which of the two runs tells the truth about the latch was not
+settled here. The decks that change the word keep reltol 1e-4.
+
+### Preset one period shorter
+Releasing PRE at 1.5 periods in place of 2.5 would have cut every whole-circuit run by one
+period. At ss_hot the first sample then read 2.3% low and the gain error at code 255 came out
+-0.133 dB, against -0.024 dB with the preset at 2.5 periods (`signoff sim signoff/doolga.toml
+gain --corner ss_hot --at code=255`, extracted array). The chain is not settled one period
+after the supplies and the bias come up, so the preset stays at 2.5 periods.
+
 ### Power-down current over 2 uA once the VCM pin is counted
 With the VCM pin counted at the macro's pin, the pd deck gave 2.20 uA at ff_hot at code 255
 and 2.18 uA at code 0 (VDDA 0.36, VDDD 0.88 and VCM 0.96 uA at code 255, `signoff sim
