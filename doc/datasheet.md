@@ -37,24 +37,24 @@ Order in each cell: tt / ss_hot / ss_cold / ff_hot.
 
 | Block | Figure | Value | Deck |
 |---|---|---|---|
-| opamp_coarse | DC gain, lowest over +-0.2 V per side | 75.1 / 69.3 / 75.7 / 73.1 dB | `benches/blocks/opamp_gain.sp` |
-| opamp_coarse | input gm | 1.45 / 1.30 / 1.27 / 1.76 mS | `benches/blocks/opamp_power.sp` |
-| opamp_coarse | supply current | 213 / 215 / 157 / 326 uA | `benches/blocks/opamp_power.sp` |
+| opamp_coarse | DC gain, lowest over +-0.2 V per side | 79.6 / 73.0 / 79.1 / 78.2 dB | `benches/blocks/opamp_gain.sp` |
+| opamp_coarse | input gm | 1.79 / 1.59 / 1.58 / 2.06 mS | `benches/blocks/opamp_power.sp` |
+| opamp_coarse | supply current | 279 / 282 / 210 / 404 uA | `benches/blocks/opamp_power.sp` |
 | opamp_coarse | unity-gain frequency, c = 0 loop | 72.5 / 62.9 / 72.1 / 73.4 MHz | `benches/stability.sp` |
-| opamp_fine | DC gain, lowest over +-0.2 V per side | 73.3 / 66.6 / 74.0 / 71.2 dB | `benches/blocks/opamp_gain.sp` |
-| opamp_fine | input gm | 0.44 / 0.39 / 0.38 / 0.53 mS | `benches/blocks/opamp_power.sp` |
-| opamp_fine | supply current | 70 / 71 / 52 / 108 uA | `benches/blocks/opamp_power.sp` |
-| bias | supply current | 41 / 42 / 31 / 61 uA | `benches/blocks/opamp_power.sp` |
-| bias | VCMI | 0.54 / 0.37 / 0.41 / 0.63 V | `benches/blocks/opamp_power.sp` |
+| opamp_fine | DC gain, lowest over +-0.2 V per side | 78.0 / 65.5 / 77.9 / 75.9 dB | `benches/blocks/opamp_gain.sp` |
+| opamp_fine | input gm | 0.43 / 0.38 / 0.38 / 0.50 mS | `benches/blocks/opamp_power.sp` |
+| opamp_fine | supply current | 69 / 69 / 51 / 100 uA | `benches/blocks/opamp_power.sp` |
+| bias | supply current | 41 / 41 / 31 / 59 uA | `benches/blocks/opamp_power.sp` |
+| bias | VCMI | 0.46 / 0.29 / 0.34 / 0.54 V | `benches/blocks/opamp_power.sp` |
 | both op-amps | tail PMOS VSD | 0.27 / 0.29 / 0.21 / 0.39 V | `benches/stability.sp` |
 | fine_control | slowest gate edge, 10 to 90%, Ca and bit 5 | 0.33 ns at ss_cold | `benches/blocks/fine_control.sp` |
 | fine_control | VDDD current in power-down, clock stopped | 0.12 uA at ff_hot | `benches/blocks/fine_control.sp` |
-| clkgen | non-overlap of p1 and p2, least | 1.66 / 1.80 / 1.75 / 1.83 ns | `benches/blocks/clkgen_tran.sp` |
-| clkgen | non-overlap of p1 and p2, greatest | 2.48 / 2.82 / 2.80 / 2.62 ns | `benches/blocks/clkgen_tran.sp` |
-| clkgen | lead of p1a and p2a | 0.78 / 0.96 / 0.99 / 0.76 ns | `benches/blocks/clkgen_tran.sp` |
+| clkgen | non-overlap of p1 and p2, least | 1.69 / 1.88 / 1.89 / 1.76 ns | `benches/blocks/clkgen_tran.sp` |
+| clkgen | non-overlap of p1 and p2, greatest | 2.37 / 2.75 / 2.78 / 2.40 ns | `benches/blocks/clkgen_tran.sp` |
+| clkgen | lead of p1a and p2a | 0.64 / 0.81 / 0.84 / 0.60 ns | `benches/blocks/clkgen_tran.sp` |
 | clkgen | slowest edge, 10 to 90% | 0.22 / 0.34 / 0.32 / 0.17 ns | `benches/blocks/clkgen_tran.sp` |
-| clkgen | supply current at 2 MHz | 12.8 / 11.8 / 11.7 / 14.8 uA | `benches/blocks/clkgen_tran.sp` |
-| clkgen | supply current in power-down, CLK running | 0.012 / 0.011 / 0.001 / 0.40 uA | `benches/blocks/clkgen_tran.sp` |
+| clkgen | supply current at 2 MHz | 13.1 / 12.1 / 12.1 / 15.1 uA | `benches/blocks/clkgen_tran.sp` |
+| clkgen | supply current in power-down, CLK running | 0.016 / 0.014 / 0.004 / 0.34 uA | `benches/blocks/clkgen_tran.sp` |
 
 The op-amps are PMOS-input folded cascodes whose NMOS and PMOS cascodes are gain-boosted,
 because sg13_lv_nmos has an intrinsic gain of only 20 to 30 near VDS = 0.2 V (`doc/gmid`).
