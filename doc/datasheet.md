@@ -47,8 +47,8 @@ Order in each cell: tt / ss_hot / ss_cold / ff_hot.
 | bias | supply current | 41 / 41 / 31 / 59 uA | `benches/blocks/opamp_power.sp` |
 | bias | VCMI | 0.46 / 0.29 / 0.34 / 0.54 V | `benches/blocks/opamp_power.sp` |
 | both op-amps | tail PMOS VSD | 0.27 / 0.29 / 0.21 / 0.39 V | `benches/stability.sp` |
-| fine_control | slowest gate edge, 10 to 90%, Ca and bit 5 | 0.33 ns at ss_cold | `benches/blocks/fine_control.sp` |
-| fine_control | VDDD current in power-down, clock stopped | 0.12 uA at ff_hot | `benches/blocks/fine_control.sp` |
+| fine_control | slowest gate edge, 10 to 90%, Ca and bit 5, extracted array as load | 0.75 / 1.09 / 0.98 / 0.58 ns | `benches/blocks/fine_control.sp` |
+| fine_control | VDDD current in power-down, clock stopped | 0.004 / 0.004 / 0.001 / 0.12 uA | `benches/blocks/fine_control.sp` |
 | clkgen | non-overlap of p1 and p2, least | 1.69 / 1.88 / 1.89 / 1.76 ns | `benches/blocks/clkgen_tran.sp` |
 | clkgen | non-overlap of p1 and p2, greatest | 2.37 / 2.75 / 2.78 / 2.40 ns | `benches/blocks/clkgen_tran.sp` |
 | clkgen | lead of p1a and p2a | 0.64 / 0.81 / 0.84 / 0.60 ns | `benches/blocks/clkgen_tran.sp` |

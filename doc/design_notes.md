@@ -268,6 +268,15 @@ wide, since their edges had margin. The block now draws 0.12 uA with its slowest
 the 0.1 uA aimed at. The rest is mostly NMOS leakage, and longer sg13_lv_nmos leak more here, so
 the NMOS stay at 0.13 um.
 
+### Gate edges slower with the drawn array
+With the extracted array as its load, the slowest 10 to 90% edge of the Ca and bit 5 gate
+lines is 0.75 ns at tt and 1.09 ns at ss_hot, against 0.33 ns at ss_cold with the schematic
+array (`blk_fine_control` at the four corners). The extraction adds about 28 fF between each
+gate line and its complement, and the Ca drivers had been made about half as wide for
+power-down leakage. The edges are still shorter than the least non-overlap of the clock generator (1.69
+ns), and the gain, function and code-change rows are met on the extracted array, so the
+drivers were left as they are; wider Ca drivers would buy back the edge at some leakage.
+
 ## Clock generator
 
 ### Non-overlap spread too wide
