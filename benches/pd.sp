@@ -1,6 +1,9 @@
 * Doolga power-down current
 
 .include benches/harness.spice
+* In power-down the outputs and plates float, and at reltol 1e-3 KLU stopped at tt with a
+* timestep too small on VCM during the supply ramp, so this deck keeps the tighter tolerance.
+.option reltol=1e-4
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice

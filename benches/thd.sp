@@ -1,8 +1,6 @@
 * Doolga distortion at code 255
 
 .include benches/harness.spice
-* harmonics near -100 dBc need the project's tighter tolerance
-.option reltol=1e-4
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice

@@ -51,10 +51,11 @@ its earlier figure (`signoff sim`, extracted array):
   with ngspice's default solver, figure -0.015673 dB against -0.015669 dB (ngspice alone on
   the run's netlist).
 - ngspice's default reltol of 1e-3 in the decks where the word holds still (gain, function,
-  power, pd, wake-up): gain at code 255 moved by 6e-6 dB at ss_hot (-0.024376 dB against
-  -0.024382 dB) and by 1.5e-5 dB at ss_cold, at 0.55 times the CPU time. The decks that
-  change the word, time a waveform or read a residue near -100 dBc (gain_step, code_change,
-  settling, thd) keep 1e-4 (next entry).
+  power, thd, wake-up): gain at code 255 moved by 6e-6 dB at ss_hot (-0.024376 dB against
+  -0.024382 dB) and by 1.5e-5 dB at ss_cold, at 0.55 times the CPU time. THD at tt moved
+  from -91.07 to -91.16 dBc. The decks that change the word or time a waveform (gain_step,
+  code_change, settling) keep 1e-4 (next entry), and so does pd, where KLU at 1e-3 stopped
+  at tt with a timestep too small on VCM during the supply ramp (`.ci/run`).
 - A maximum step of 2 ns where no edge is timed: gain at code 255 and tt moved by 2e-6 dB at
   0.9 times the CPU time.
 - The function row on two levels, as the gain row: -0.00698 dB against -0.00716 dB on eight
