@@ -31,7 +31,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at the typical corner, one bench after another
-typical:
+typical: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/doolga.toml $$bench --corner tt || exit 1; \
 	done

@@ -36,53 +36,93 @@ f = code mod 64.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire and plate loads), from
-one `signoff run signoff/doolga.toml` over the four locked corners (tt 1.2 V 27 C; ss_hot
-1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C) made before the fine array was drawn. The
-worst corner is given. Every whole-circuit row now simulates the extracted fine array, whose
-own figures are in `doc/datasheet.md`. On it, `function` at tt gives -0.011 dB and `gain` at
-code 255 and ss_cold gives -0.030 dB (`signoff sim`, extracted array).
+Every figure below is from one run of `.ci/run` in a fresh clone (`make check`, which runs
+`signoff run` on both configurations over the four locked corners: tt 1.2 V 27 C; ss_hot
+1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst corner is given. The
+whole-circuit rows and the noise row simulate the fine array from the netlist that Magic
+extracts from its GDS, with every other block from its schematic (transistors with estimated
+wire and plate loads). The op-amp and bias rows are block decks on the schematic.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Gain error at codes 0, 64, 128, 255 | within 0.2 dB | -0.030 dB | ss_hot, code 255 |
-| Gain step across each coarse boundary | at least 0 dB | 0.091 dB | ss_cold, 191 to 192 |
-| Whole circuit at code 160, gain error | within 0.2 dB | -0.016 dB | ss_hot |
-| Settling to 0.05% of 0.8 Vpp, code 255 | at most 240 ns | 230 ns | ss_cold (coarse stage) |
-| Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 114 uV | ff_hot |
-| Active power at 2 MS/s | at most 800 uW | 401 uW | tt |
-| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 2.10 uA (pending) | ff_hot, code 255 |
-| Wake-up to 0.1% after PD release | at most 5 us | 2.75 us | every corner |
-| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -105 dBc | tt |
-| Coarse op-amp phase margin, differential | at least 60 deg | 67.0 deg | tt |
-| Fine op-amp phase margin, differential | at least 60 deg | 75.5 deg | ff_hot |
-| Coarse op-amp common-mode phase margin, both phases | at least 45 deg | 71.5 deg | ss_cold |
-| Fine op-amp common-mode phase margin, both phases | at least 45 deg | 65.6 deg | ss_cold |
-| Bias start-up from supply ramp or PD release | at most 2 us | 0.84 us | ss_hot |
-| Bias reference current after start-up | at least 2 uA | 7.6 uA | ss_cold |
-| Word changed every sample (project row) | within 0.2 dB | 0.029 dB | ss_hot |
-| Wake-up with the outputs held at either rail (project row) | at most 5 us | 2.75 us | ss_cold |
-| Fine-step DNL with mismatch (model) | within 0.75 LSB | not built | |
-| Model against transistors | within 0.05 dB | not built | |
-| Control logic bench, reset and flow | | not built | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Gain error at codes 0, 64, 128, 255 | within 0.2 dB | -0.024 dB | ss_hot, code 255 | extracted array |
+| Gain step across each coarse boundary | at least 0 dB | 0.084 dB | ss_cold, 191 to 192 | extracted array |
+| Whole circuit at code 160, gain error | within 0.2 dB | -0.011 dB | ss_hot | extracted array |
+| Settling to 0.05% of 0.8 Vpp, code 255 | at most 240 ns | 197 ns | ss_cold (fine stage) | extracted array |
+| Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 91.6 uV | ff_hot | extracted array |
+| Active power at 2 MS/s | at most 800 uW | 487 uW | tt | extracted array |
+| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 0.84 uA | ff_hot, code 255 | extracted array |
+| Wake-up to 0.1% after PD release | at most 5 us | 3.25 us | ss_cold | extracted array |
+| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -91.2 dBc | tt | extracted array |
+| Coarse op-amp phase margin, differential | at least 60 deg | 73.0 deg | tt | schematic |
+| Fine op-amp phase margin, differential | at least 60 deg | 81.2 deg | ff_hot | schematic |
+| Coarse op-amp common-mode phase margin, both phases | at least 45 deg | 77.3 deg | ss_cold | schematic |
+| Fine op-amp common-mode phase margin, both phases | at least 45 deg | 78.8 deg | ss_cold | schematic |
+| Bias start-up from supply ramp or PD release | at most 2 us | 0.84 us | ss_hot | schematic |
+| Bias reference current after start-up | at least 2 uA | 7.6 uA | ss_cold | schematic |
+| Word changed every sample (project row) | within 0.2 dB | 0.025 dB | ss_hot | extracted array |
+| Gain error at code 255, 5 mismatch samples (project row) | within 0.2 dB | -0.024 dB | tt, sample 2 | extracted array |
+| Spread of Cx bit 5 over 5 mismatch samples (project row) | sigma/mean at most 0.0025 | 0.0014 | tt | extracted array |
+| Wake-up with the outputs held at either rail (project row) | at most 5 us | 3.25 us | ss_cold, VDDA | extracted array |
+| Fine array charge ratio against nominal, codes 1, 32, 63 | within 0.2% | -0.108% | ss_cold, code 63 | extracted array |
+| Fine-step DNL with mismatch (model) | within 0.75 LSB | not built | | |
+| Model against transistors | within 0.05 dB | not built | | |
+| Control logic bench, reset and flow | | not built | | |
+
+Both planted faults were caught in the same run: the Cx hold switches wired to their own side
+(in the layout script and the schematic together) moved `function_typical` to -2.93 dB, and
+one unit of bit 5 wired to bit 4 (in the layout script alone) failed LVS.
 
 The wake-up figure is read once a period, so it has a resolution of 0.5 us. The noise figure is
 an estimate: ngspice has no periodic noise analysis, so the deck adds the sampled kT/C of both
 input capacitor sets to the integrated `.noise` output of each op-amp in its hold phase, held
-in that phase with DC gate levels.
+in that phase with DC gate levels. At ff_hot the terms are 70.3 uV (coarse kT/C), 9.8 uV
+(fine kT/C), 56.6 uV (coarse op-amp) and 12.6 uV (fine op-amp).
 
 The power-down figure is the larger of codes 255 and 0, and counts VDDA, VDDD and the current
-into the VCM pin. Its row and the rail wake-up row are from `signoff sim` runs of the `pd` and
-`wakeup` benches (schematic), made after the clock generator and the coarse stage were changed.
-At ff_hot the pins draw 0.36, 0.79 and 0.96 uA. The VCM share flows through the op-amps'
-preset switches, which are still closed in power-down, so the row stands in `signoff/pending`.
+at the macro's VCM pin, apart from the bench's own load on VCM. At ff_hot and code 255 the
+pins draw 0.251, 0.586 and 0.007 uA (0.024 uA from VCM at code 0). The control logic is not
+in this figure yet.
+
+Settling is slower with the drawn array. On the schematic the same deck gives 157.8 ns at
+ss_cold, 144.1 ns at ss_hot, 123.7 ns at tt and 96.7 ns at ff_hot, set by the coarse stage at
+every corner (`signoff sim signoff/doolga.toml settling --schematic`). With the extracted array
+the fine stage takes 196.8 ns at ss_cold, because the extraction adds 224 fF of wiring on VOP
+and 186 fF on VON (`doc/design_notes.md`).
+
+### The drawn fine array
+
+`signoff run signoff/fine_array.toml` in the same CI run: DRC clean in the kit's KLayout deck,
+LVS match (592 devices and 51 ports), capacitance extraction, and the charge-ratio row above.
+The cell is 25241 um2 and its extracted wiring capacitance is 3468 fF (figure
+`fine_array.wiring_fF`). Each summing node carries 101.4 fF besides its 255 units, 8.35% of
+Ca (192 units of 6.32 fF, 1213 fF) at tt (`signoff sim signoff/doolga.toml blk_fine_array_load
+--corner tt`). Of it 58.5 fF couple to Ca's own bottom plates, 22.7 fF to VSS and the rest to
+the Cx bottom plates (`python3 scripts/parasitics.py build/extracted/fine_array.spice --net SP`
+after `signoff extract signoff/fine_array.toml fine_array`). The layout and its figures are
+described in `doc/datasheet.md`.
+
+### What CI costs
+
+The same CI run took 23 minutes on 8 cores, and its bench-minutes table, which sums the time of
+each ngspice run, came to 164 CPU minutes: gain_step 38.8, gain 30.7 (with the 5 mismatch
+samples), code_change 27.6, wakeup 20.0, settling 11.9, thd 9.4, pd 7.7, function 6.9,
+fine_array ratio 3.6, and 7.8 for noise, stability, startup, power and fine_draws. That is over the 130 CPU minutes aimed at, and the
+item stands in `signoff/pending` with its three recorded attempts. On a 2-core machine the
+same runs would take about 164 / 2 = 82 minutes plus a few minutes of layout, extraction and
+tests, within CI's 120 minutes but with little room for the model and the logic still to come.
 
 ## Use
 
 You need the `signoff` command (the project's sign-off tool, installed on the design machines),
-ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest.
-Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
-failures that all stand in `signoff/pending`.
+ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and
+pytest. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF
+OPEN has failures that all stand in `signoff/pending`. The layout script needs gdstk, which
+`.ci/run` installs with NumPy and pytest into `build/venv`; to do the same by hand:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install numpy pytest gdstk
+```
 
 Simulate the whole circuit at the typical corner and print its table:
 
@@ -96,9 +136,10 @@ Run every check, which is the test command that CI runs:
 make check
 ```
 
-`make check` runs `signoff run` on each configuration in `signoff/`, over the corners tt,
-ss_hot, ss_cold and ff_hot, and then the project's own tests with pytest. It takes about 20
-minutes on 8 cores, and `.ci/run` prints the CPU minutes of each bench.
+`make check` draws the fine array (`make layout`), runs `signoff run` on each configuration in
+`signoff/` over the corners tt, ss_hot, ss_cold and ff_hot, and then the project's own tests
+with pytest. It takes about 23 minutes on 8 cores, and `.ci/run` prints the CPU minutes of each
+bench.
 
 Each block also has decks of its own under `benches/blocks/`, listed in `signoff/doolga.toml`
 with names that start with `blk_`. No row uses them, so `signoff run` skips them. Run one at
@@ -108,14 +149,22 @@ one corner with, for example:
 signoff sim signoff/doolga.toml blk_opamp_gain --corner ss_hot
 ```
 
+`make crossings` runs each block's shortest bench once at seven corners outside the locked four
+(ff 85 C 1.08 V; ff 0 C 1.32 V; ss 0 C and 85 C at 1.08 V and ff 85 C 1.32 V with the passives
+at the opposite extreme; tt with either passive extreme) and rewrites `doc/crossings.md`. It is
+not part of CI and takes about 30 minutes on 4 cores.
+
 `make gmid` rewrites the gm/ID tables in `doc/gmid/` from the kit's models.
 
 The fine array is the one drawn cell. `make layout` writes `build/gds/fine_array.gds`:
 `layout/pcells.py` makes the kit's MOS, tap and MIM PCells in KLayout, and `layout/fine_array.py`
-places and wires them with gdstk, which `.ci/run` installs into `build/venv`. `make check` builds
-the GDS first. `signoff run signoff/fine_array.toml` checks its DRC, LVS, extraction and charge
-ratio, and `signoff extract signoff/fine_array.toml fine_array` runs the match alone in seconds.
-`klayout -zz -r layout/fine_array_png.py` redraws `doc/plots/fine_array_layout.png`.
+places and wires them with gdstk. `signoff run signoff/fine_array.toml` checks its DRC, LVS,
+extraction and charge ratio, and `signoff extract signoff/fine_array.toml fine_array` runs the
+match alone in seconds and writes `build/extracted/fine_array.spice`, which
+`scripts/parasitics.py` reads. `klayout -zz -r layout/fine_array_png.py` redraws
+`doc/plots/fine_array_layout.png`, and `build/venv/bin/python3 scripts/plot_results.py` the
+datasheet's plots from `signoff sim` runs of `function` and `settling` at tt (it needs
+matplotlib in `build/venv`).
 
 ## Files
 
@@ -123,8 +172,8 @@ ratio, and `signoff extract signoff/fine_array.toml fine_array` runs the match a
 |---|---|
 | `circuit/` | One block a file, hand-written SPICE. `doolga_core.spice` is the analog top |
 | `benches/` | ngspice testbenches, one for each row of the specification |
-| `scripts/` | Waveform measurements and the gm/ID table |
+| `scripts/` | Waveform measurements, the crossing record, the wiring report, plots and the gm/ID table |
 | `layout/` | Layout scripts of the fine array |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes and gm/ID tables |
-| `tests/` | Tests of the measurement scripts, and the planted faults |
+| `doc/` | Datasheet, design review, design notes, crossing record, plots and gm/ID tables |
+| `tests/` | Tests of the scripts, their inputs (`tests/cases/`) and the planted faults |

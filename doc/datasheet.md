@@ -71,14 +71,16 @@ dummy on VSS. Each half is common-centroid about its own centre unit, which is b
 linear gradient cancels in each side's Cx/Ca. The top plates join through a TopMetal1 strip
 over each column and one TopMetal2 bus for each half. The bottom plates run on Metal4 tracks
 under the columns to Metal3 buses. The Ca switches stand in two rows below the array and the
-Cx switches in two rows above it, the P row nearer the array in each pair.
+Cx switches in two rows above it, the P row nearer the array in each pair. The switches have
+fingers of 2.4 um (NMOS) and 4.8 um (PMOS) at most, so that the extracted netlist, which holds
+each finger as a device, stays quick to simulate in every whole-circuit row.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 21781 um2 | `signoff run signoff/fine_array.toml` |
-| wiring capacitance, whole cell | 3537 fF | same run |
-| charge ratio (Ca+Cx)/(Ca-Cx) minus nominal, codes 1, 32, 63 | -0.119% worst (ss_cold, code 63) | same run, four corners |
-| summing-node parasitic, share of Ca | 101 fF, 8.35% at tt | `signoff sim signoff/doolga.toml blk_fine_array_load --corner tt` |
+| area | 25241 um2 | `signoff run signoff/fine_array.toml` in `.ci/run` |
+| wiring capacitance, whole cell | 3468 fF | same run |
+| charge ratio (Ca+Cx)/(Ca-Cx) minus nominal, codes 1, 32, 63 | -0.108% worst (ss_cold, code 63) | same run, four corners |
+| summing-node parasitic, share of Ca | 101.4 fF, 8.35% at tt | `signoff sim signoff/doolga.toml blk_fine_array_load --corner tt` |
 
 The summing-node figure holds both summing nodes with one source and counts everything on them
 but the 255 units, including 58 fF from each top-plate strip to its Ca bottom plates. The

@@ -63,6 +63,14 @@ its earlier figure (`signoff sim`, extracted array):
 - The wake-up deck ends 5.77 us after the release in place of 7.77 us, which still leaves two
   samples after the 5 us limit: 3.2485 us at ss_cold in both.
 
+Three attempts are on record: (1) the switch fingers, (2) the deck changes above, and (3) a
+preset one period shorter, which was dropped (see "Preset one period shorter"). After them the
+bench-minutes table of `.ci/run` reads 164.3 CPU minutes on 8 cores, in 23 minutes of wall time,
+still over the 130 aimed at. gain_step (38.8) and code_change (27.6) change the word inside the
+run and keep reltol 1e-4 (see "Code change at ngspice's default tolerance"), the locked rows
+fix the number of runs, and every run starts from power-on. The item stands in
+`signoff/pending` with this figure.
+
 ### Code change at ngspice's default tolerance
 At reltol 1e-3 the code_change row gave 0.524 dB at tt. One output, code 192 held in p1 while
 the word changed to 255 20 ns after the rising edge, moved by 8.5% when the word changed and
