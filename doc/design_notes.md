@@ -87,6 +87,12 @@ period. At ss_hot the first sample then read 2.3% low and the gain error at code
 gain --corner ss_hot --at code=255`, extracted array). The chain is not settled one period
 after the supplies and the bias come up, so the preset stays at 2.5 periods.
 
+### Crossing record stopped on range figures
+The first `make crossings` stopped after the clock generator's runs, because that deck prints
+some figures as ranges (`gap=1.67e-09..2.34e-09`) and the script read every figure as one
+number. It now reads a range as its two ends and prints it as such, and still stops on any
+other value that is not a number (`tests/test_crossings.py`).
+
 ### Power-down current over 2 uA once the VCM pin is counted
 With the VCM pin counted at the macro's pin, the pd deck gave 2.20 uA at ff_hot at code 255
 and 2.18 uA at code 0 (VDDA 0.36, VDDD 0.88 and VCM 0.96 uA at code 255, `signoff sim
