@@ -23,8 +23,9 @@ INN --1k--+  | 8 units / side  |  | Ca 192u, Cx 63u  |   | stage    |
                      | p1 p1a p2 p2a        | G[5:0]
 CLK --> clkgen ------+----------------------+
 PD  --> bias (beta multiplier, start-up, VCMI, cascode bias), clkgen gate
-PRE --> CMFB preset in both op-amps
-G[7:6] --> coarse_stage (latched in p1), G[5:0] --> fine_array (latched in p1, then p2)
+PRE --> CMFB preset in both op-amps, which acts only while PD is low
+G[7:6] --> coarse_stage (latched in p1)
+G[5:0] --> fine_control (latched in p1, then p2) --> switches of fine_array (the drawn cell)
 ```
 
 CLK high is phase p1 and CLK low is phase p2. The coarse stage samples the input in p1 and

@@ -5,7 +5,9 @@ Doolga is a fully differential switched-capacitor PGA for IHP SG13G2. It gives 0
 results are in the README. This sheet gives the pins, the operating conditions and the figures
 of each block. Every figure here is from the schematic (transistors with estimated wire and
 plate loads), with the deck that made it, except those of the fine array layout, which are
-extracted.
+extracted, and fine_control's gate edges and the plots, whose runs simulate the extracted
+array. The block figures are from `signoff sim` runs at the four corners after the last
+change to each block.
 
 ## Pins of the analog core
 
