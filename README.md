@@ -105,13 +105,16 @@ described in `doc/datasheet.md`.
 
 ### What CI costs
 
-The same CI run took 23 minutes on 8 cores, and its bench-minutes table, which sums the time of
-each ngspice run, came to 164 CPU minutes: gain_step 38.8, gain 30.7 (with the 5 mismatch
-samples), code_change 27.6, wakeup 20.0, settling 11.9, thd 9.4, pd 7.7, function 6.9,
-fine_array ratio 3.6, and 7.8 for noise, stability, startup, power and fine_draws. That is over the 130 CPU minutes aimed at, and the
-item stands in `signoff/pending` with its three recorded attempts. On a 2-core machine the
-same runs would take about 164 / 2 = 82 minutes plus a few minutes of layout, extraction and
-tests, within CI's 120 minutes but with little room for the model and the logic still to come.
+The last CI run took 20 minutes on 8 cores, and its bench-minutes table, which sums the time of
+each ngspice run, came to 148.1 CPU minutes: gain_step 37.2, gain 23.6 (with the 5 mismatch
+samples), code_change 24.4, wakeup 18.1, settling 11.5, thd 8.7, pd 7.1, function 6.4,
+fine_array ratio 3.1, and 8.0 for noise, stability, startup, power and fine_draws. An earlier
+run of the same benches on the same machine read 164.3 CPU minutes in 23 minutes, so the table
+moves by about 10% with the machine's load. Either way it is over the 130 CPU minutes aimed at,
+and the item stands in `signoff/pending` with its three recorded attempts. On a 2-core machine
+the same runs would take about 148 / 2 = 74 to 164 / 2 = 82 minutes, plus a few minutes of
+layout, extraction and tests, within CI's 120 minutes but with little room for the model and
+the logic still to come.
 
 ## Use
 
@@ -139,8 +142,8 @@ make check
 
 `make check` draws the fine array (`make layout`), runs `signoff run` on each configuration in
 `signoff/` over the corners tt, ss_hot, ss_cold and ff_hot, and then the project's own tests
-with pytest. It takes about 23 minutes on 8 cores, and `.ci/run` prints the CPU minutes of each
-bench.
+with pytest. It takes 20 to 23 minutes on 8 cores, and `.ci/run` prints the CPU minutes of
+each bench.
 
 Each block also has decks of its own under `benches/blocks/`, listed in `signoff/doolga.toml`
 with names that start with `blk_`. No row uses them, so `signoff run` skips them. Run one at

@@ -65,8 +65,9 @@ its earlier figure (`signoff sim`, extracted array):
 
 Three attempts are on record: (1) the switch fingers, (2) the deck changes above, and (3) a
 preset one period shorter, which was dropped (see "Preset one period shorter"). After them the
-bench-minutes table of `.ci/run` reads 164.3 CPU minutes on 8 cores, in 23 minutes of wall time,
-still over the 130 aimed at. gain_step (38.8) and code_change (27.6) change the word inside the
+bench-minutes table of `.ci/run` reads 148.1 CPU minutes on 8 cores, in 20 minutes of wall time
+(164.3 in 23 minutes in an earlier run of the same benches), still over the 130 aimed at.
+gain_step (37.2) and code_change (24.4) change the word inside the
 run and keep reltol 1e-4 (see "Code change at ngspice's default tolerance"), the locked rows
 fix the number of runs, and every run starts from power-on. The item stands in
 `signoff/pending` with this figure.
