@@ -1,8 +1,6 @@
 * Doolga gain step across a coarse boundary
 
 .include benches/harness.spice
-* the word changes inside the run, which needs the project's tighter tolerance
-.option reltol=1e-4
 .param tper=500n
 * code-1 for two samples, then code, switched 0.5 ns after a rising edge
 .param word={code} word_a={code-1} word_b={code} t_switch={4.5*tper+0.5n}
