@@ -7,7 +7,8 @@ export KLAYOUT_PATH
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup stability startup
+JOBS ?= 8
+TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup noise stability startup
 
 .PHONY: all check layout signoff test typical crossings gmid clean
 
@@ -30,11 +31,10 @@ signoff: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# whole circuit at the typical corner, one bench after another
+# whole circuit at the typical corner, every bench at once
 typical: layout
-	@for bench in $(TYPICAL_BENCHES); do \
-	  $(SIGNOFF) sim signoff/doolga.toml $$bench --corner tt || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/doolga.toml $(TYPICAL_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical
+	@cat build/typical/spec/table.md
 
 # each block's shortest bench at the crossing corners, outside CI
 crossings: layout
