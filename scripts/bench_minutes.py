@@ -5,19 +5,25 @@ import os
 import sys
 
 
+# start and end stamps of a deck's run and of a command bench's run
+STAMPS = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def bench_minutes(root):
-    """Sum run.sp-to-run.log time over every run folder below root."""
+    """Sum start-to-log time over every run folder below root."""
     totals = {}
     for folder, _, files in os.walk(root):
-        if "run.sp" not in files or "run.log" not in files:
+        stamps = [pair for pair in STAMPS if pair[0] in files and pair[1] in files]
+        if not stamps:
             continue
+        first, last = stamps[0]
         parts = os.path.relpath(folder, root).split(os.sep)
         if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
             continue
         config = parts[0]
         bench = parts[parts.index("spec") + 1]
-        started = os.path.getmtime(os.path.join(folder, "run.sp"))
-        ended = os.path.getmtime(os.path.join(folder, "run.log"))
+        started = os.path.getmtime(os.path.join(folder, first))
+        ended = os.path.getmtime(os.path.join(folder, last))
         runs, seconds = totals.get((config, bench), (0, 0.0))
         totals[(config, bench)] = (runs + 1, seconds + max(ended - started, 0.0))
     return totals

@@ -81,6 +81,15 @@ the same run shows a few millivolts of kick that settles out, and all twelve sam
 the output of the first latch, couples into its held state; which of the two runs tells the truth about the latch was not
 settled here. The decks that change the word keep reltol 1e-4.
 
+### Gain step at ngspice's default tolerance
+The gain_step deck holds each word for two samples before it changes, and it measures only the
+last sample of each code, so the kick that the change leaves has settled out by then. At
+reltol 1e-3 the step from 191 to 192 at tt read 0.101634 dB against 0.101641 dB at 1e-4, in
+88.6 s of CPU against 156 s (`signoff sim signoff/doolga.toml gain_step --corner tt`, extracted
+array). At ss_cold the three steps read 0.10364, 0.09528 and 0.08429 dB, and at ff_hot 0.10615,
+0.10456 and 0.10139 dB, at 1.53 CPU minutes a run. The deck now runs at ngspice's default
+tolerance, which takes about 18 CPU minutes off CI.
+
 ### Preset one period shorter
 Releasing PRE at 1.5 periods in place of 2.5 would have cut every whole-circuit run by one
 period. At ss_hot the first sample then read 2.3% low and the gain error at code 255 came out
