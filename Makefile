@@ -8,9 +8,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
+ROUTED_LOGIC := build/flow/results/ihp-sg13g2/doolga_ctrl/base/6_final.v
+LOGIC_PINS := clk rst_n pd gain[7:0] g_core[7:0] pd_core pre_core ready
 TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup noise stability startup
 
-.PHONY: all check layout signoff test typical crossings gmid clean
+.PHONY: all check layout logic signoff test typical crossings gmid clean
 
 all: check
 
@@ -22,7 +24,12 @@ layout:
 	klayout -zz -r layout/pcells.py
 	$(LAYOUT_PYTHON) layout/fine_array.py
 
-signoff: layout
+# control logic through the kit's stock flow, then its routed cells as SPICE
+logic:
+	$(PYTHON) flow/flow.py --work build/flow
+	$(PYTHON) scripts/logic_netlist.py $(ROUTED_LOGIC) --pins "$(LOGIC_PINS)" --out build/logic/doolga_ctrl.spice
+
+signoff: layout logic
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
