@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
 ROUTED_LOGIC := build/flow/results/ihp-sg13g2/doolga_ctrl/base/6_final.v
 LOGIC_PINS := clk rst_n pd gain[7:0] g_core[7:0] pd_core pre_core ready
-TYPICAL_BENCHES := function gain gain_step code_change settling power pd wakeup noise stability startup
+TYPICAL_BENCHES := function gain gain_step model settling power pd wakeup noise stability startup
 
-.PHONY: all check layout logic signoff test typical crossings gmid clean
+.PHONY: all check layout logic signoff test typical linearity crossings gmid clean
 
 all: check
 
@@ -42,6 +42,11 @@ test:
 typical: layout
 	$(SIGNOFF) sim signoff/doolga.toml $(TYPICAL_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
+
+# model gain, step and DNL at every code and corner, outside CI
+linearity: layout
+	$(SIGNOFF) sim signoff/doolga.toml dnl --samples 0 -j 4 --out build/linearity
+	$(PYTHON) scripts/linearity.py build/linearity --out doc/linearity.md
 
 # each block's shortest bench at the crossing corners, outside CI
 crossings: layout

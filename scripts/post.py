@@ -139,31 +139,6 @@ def bench_thd(table, skip, cycles):
     figure("thd_dbc", dm.thd_dbc(samples, cycles))
 
 
-def bench_code_change(table, skip):
-    falls, vin, vout = dm.held_samples(table, clock_level(table), skip)
-    code = codes_at(table, falls)
-    positive = vin > 0
-    if positive.all() or not positive.any():
-        raise dm.MeasureError("need samples at both input polarities")
-    # pair each sample with the one of the same code and opposite input
-    worst = 0.0
-    for value in sorted(set(code)):
-        up = vout[(code == value) & positive]
-        down = vout[(code == value) & ~positive]
-        vin_up = vin[(code == value) & positive]
-        vin_down = vin[(code == value) & ~positive]
-        if up.size == 0 or down.size == 0:
-            raise dm.MeasureError(f"code {value} lacks one input polarity")
-        offset = 0.5 * (np.mean(up) + np.mean(down))
-        gains = np.concatenate([(up - offset) / vin_up, (down - offset) / vin_down])
-        if np.any(gains <= 0):
-            raise dm.MeasureError(f"code {value}: gain not positive")
-        errors = 20 * np.log10(gains) - dm.nominal_gain_db(value)
-        progress(f"code {value}: {gains.size} samples, error {errors.min():+.3f} to {errors.max():+.3f} dB")
-        worst = max(worst, float(np.max(np.abs(errors))))
-    figure("err_db", worst)
-
-
 BENCHES = {
     "function": bench_function,
     "gain": bench_gain_error,
@@ -171,7 +146,6 @@ BENCHES = {
     "settling": bench_settling,
     "wakeup": bench_wakeup,
     "thd": None,
-    "code_change": bench_code_change,
 }
 
 

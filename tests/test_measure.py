@@ -205,19 +205,6 @@ def test_post_gain_step_orders_codes(tmp_path, capsys, monkeypatch):
     assert figures["step_db"] == pytest.approx(expected, abs=2e-3)
 
 
-def test_post_code_change_finds_worst_code(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-    codes = [191, 192] * 4
-    levels = [0.02] * 4 + [-0.02] * 4
-    gain = lambda code: dm.nominal_gain(code) * (10 ** (-0.3 / 20) if code == 192 else 1.0)
-    status, figures = run_post(tmp_path, "code_change", pipeline_wave(gain, levels, codes), capsys)
-    assert status == 0
-    assert figures["err_db"] == pytest.approx(0.3, abs=5e-3)
-    gain = lambda code: dm.nominal_gain(code) * (10 ** (-0.3 / 20) if code == 191 else 1.0)
-    status, figures = run_post(tmp_path, "code_change", pipeline_wave(gain, levels, codes), capsys)
-    assert figures["err_db"] == pytest.approx(0.3, abs=5e-3)
-
-
 def test_post_missing_file_fails(tmp_path):
     assert post.main(["function", "--dir", str(tmp_path)]) != 0
 
