@@ -39,13 +39,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at the typical corner, every bench at once
-typical: layout
+typical: layout logic
 	$(SIGNOFF) sim signoff/doolga.toml $(TYPICAL_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
 
 # model gain, step and DNL at every code and corner, outside CI
 linearity: layout
-	$(SIGNOFF) sim signoff/doolga.toml dnl --samples 0 -j 4 --out build/linearity
+	$(SIGNOFF) sim signoff/doolga.toml dnl --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 4 --out build/linearity
 	$(PYTHON) scripts/linearity.py build/linearity --out doc/linearity.md
 
 # each block's shortest bench at the crossing corners, outside CI

@@ -26,7 +26,7 @@ in ``signoff/pending``.
        a 1.08 V supply, and the fine stage gives no gain.
      - major
      - VCMI on both stages, SP and SN on both stages, RST_N on the macro
-       (the macro's logic is not built yet). The port table of every block
+       (cleared by the macro's control logic). The port table of every block
        was checked against ``doolga_core``.
      - ``function`` and ``function_typical`` rows (whole circuit, ss_cold in
        CI). The ``stability`` bench prints each op-amp's tail headroom.
@@ -39,7 +39,8 @@ in ``signoff/pending``.
      - Each stage takes its part of the word through a latch that is
        transparent only in its own sampling phase (G[7:6] in p1, G[5:0] in
        p2).
-     - ``code_change`` project row at every corner.
+     - ``code_change`` project row at every corner (figure ``code_err_db``
+       of the model bench's whole-circuit run).
    * - 3
      - With CLK running in power-down, about 20 flops of the control logic
        draw 1.1 to 1.4 uA at ff_hot, so the macro reaches 2.2 to 2.4 uA
@@ -48,9 +49,8 @@ in ``signoff/pending``.
      - major
      - The logic gates its registers' clock with sg13g2_lgcp_1 while pd_core
        is high. The pd and power benches run the routed logic as kit cells.
-     - Not covered yet. The logic is not built, so ``pd_current`` and
-       ``power`` measure the analog core alone, and the logic rows are
-       pending.
+     - ``pd_current`` at every corner and ``power`` at tt, both on the
+       macro with the routed logic as kit cells (``circuit/doolga.spice``).
    * - 4
      - PD clamps the current-source gates and the bias reference, so the
        CMFB capacitors start about 0.45 V wrong after power-down. The
@@ -85,8 +85,10 @@ in ``signoff/pending``.
      - major
      - G[5:0] pass a latch transparent in p1 and then one transparent in
        p2, so the non-overlap guarantees the hold time.
-     - ``code_change`` project row, run with the word 0.2 ns and 20 ns after
-       each CLK rising edge at every corner.
+     - ``code_change`` project row, with the word 0.2 ns after each CLK
+       rising edge at every corner. The control logic registers the word
+       at the rising edge, so the core never sees a later word, and the
+       ``function`` row runs the routed logic's own timing.
    * - 8
      - With a stretched clock the coarse output has settled long before p1,
        so timing OUTP/OUTN alone hides a slow coarse stage. A coarse tau of
@@ -162,12 +164,12 @@ in ``signoff/pending``.
        the worst DNL to only about 0.62 LSB, inside 0.75, so only a lucky
        mismatch draw would catch it.
      - major
-     - The fault removes the unit on both sides, as a slip in the shared
-       32-unit group would, which gives -1.00 LSB at 31 to 32 and
-       +1.17 LSB at 63 to 64, and is aimed at a one-run dnl row on the
-       model.
-     - Not covered yet. The model and its dnl bench are not built, and
-       the fault stands in ``signoff/pending``.
+     - The fault moves one unit of bit 5 to Ca on both sides, in the
+       layout script and the schematic, as a slip in the shared 32-unit
+       group would. The model then gives -0.96 LSB at 31 to 32 and
+       +1.55 LSB at 63 to 64 at tt, and the fault is aimed at the one-run
+       ``dnl_typical`` row.
+     - The faults check of every CI run (``dnl_typical``).
    * - 16
      - The bench table, the function fault, three extractions of the
        array, the dnl fault and the routed logic reach about 210 CPU

@@ -1,37 +1,132 @@
 # Doolga datasheet
 
-Doolga is a fully differential switched-capacitor PGA for IHP SG13G2. It gives 0 to 23.98 dB in
-256 dB-linear steps at 2 MS/s from a 1.08 to 1.32 V supply over 0 to 85 C. The whole-circuit
-results are in the README. This sheet gives the pins, the operating conditions and the figures
-of each block. Every figure here is from the schematic (transistors with estimated wire and
-plate loads), with the deck that made it, except those of the fine array layout, which are
-extracted, and fine_control's gate edges and the plots, whose runs simulate the extracted
-array. The block figures are from `signoff sim` runs at the four corners after the last
-change to each block.
+Doolga is a fully differential switched-capacitor PGA hard macro for IHP SG13G2. It gives 0 to
+23.98 dB in 256 dB-linear steps at 2 MS/s from a 1.08 to 1.32 V supply over 0 to 85 C, and is
+meant for the optical pulse channel of a wearable monitor, where it is powered down between LED
+pulses. A coarse flip-around stage gives 0, 6, 12 or 18 dB, and a fine stage with negative
+feedback through Ca and positive feedback through the binary array Cx gives
+G = (Ca+Cx)/(Ca-Cx), which spans 0 to 6 dB in 64 near-equal dB steps. The nominal gain of code
+N is 20 log10(2^c (192+f)/(192-f)) dB with c = N div 64 and f = N mod 64.
 
-## Pins of the analog core
+```
+                    +-------------------------------------------------------+
+ GAIN[7:0] -------->|  doolga_ctrl (kit standard cells, stock OpenROAD flow) |---> READY
+ PD, RST_N -------->|  word register, PD synchroniser, preset and ready count |
+ CLK ------+------->|  clock gated with sg13g2_lgcp_1 in power-down           |
+           |        +------+-----------------+-------------------------------+
+           |               | g_core[7:0]     | pd_core, pre_core
+           |        +------v-----------------v-------------------------------+
+           +------->|  doolga_core                                           |
+ INP, INN --------->|  bias, clkgen, coarse stage + opamp_coarse,            |---> OUTP, OUTN
+ VCM -------------->|  fine_control, fine_array (drawn) + opamp_fine         |
+                    +--------------------------------------------------------+
+```
+
+You drive CLK, the gain word and PD from the system's clock domain and read OUTP and OUTN with
+a sampling stage at the end of each CLK high phase. The logic registers the word, so the core
+always sees a word that changed just after a CLK rising edge, and it times the power-down exit.
+
+## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDDA | supply | analog supply, 1.08 to 1.32 V |
-| VDDD | supply | clock generator, code latches and switch drivers, equal to VDDA |
+| VDDD | supply | logic, clock generator and switch drivers, equal to VDDA |
 | VSS | supply | ground |
-| INP, INN | in | differential input, common mode VDDA/2, from a 1 kOhm source per side |
-| VCM | in | output common-mode reference, VDDA/2 |
-| CLK | in | 2 MHz clock. High is p1 (coarse samples, fine amplifies) |
-| PD | in | power-down, active high. The clock stops inside the core |
-| PRE | in | CMFB preset, high in power-down and for 4 periods after release |
-| G7 to G0 | in | gain word, presented at the CLK rising edge |
+| INP, INN | in | differential input, common mode VDDA/2, from about 1 kOhm per side |
+| VCM | in | output common-mode reference, VDDA/2, from the system's buffer |
+| CLK | in | 2 MHz clock, 50% duty. High is p1 (coarse stage samples, fine stage amplifies) |
+| PD | in | power-down, active high, asynchronous assertion |
+| RST_N | in | reset, active low, clears the word register and the power-down synchroniser |
+| GAIN7 to GAIN0 | in | gain word, changed by the system at the CLK falling edge |
 | OUTP, OUTN | out | differential output, valid at the end of p1, drives 1 pF per side |
+| READY | out | high once the output meets 0.1% after a power-down release |
+
+The analog core has the same analog pins. Inside the macro its digital pins are driven by the
+logic, and a user of the core alone must drive them in the same way.
+
+| Core pin | Driven by the logic | Function |
+|---|---|---|
+| G7 to G0 | g_core[7:0] | word, registered at the CLK rising edge |
+| PD | pd_core | power-down of bias, clock generator and switch drivers |
+| PRE | pre_core | CMFB preset of both op-amps, high in power-down and for 4 periods after release |
 
 ## Timing
 
-The input taken at a CLK falling edge appears at the output at the next falling edge. The word
-on G[7:0] at a CLK rising edge applies to the sample taken at the following falling edge.
-G[7:6] pass a latch transparent in p1. G[5:0] pass a latch transparent in p1 and then one
-transparent in p2, so the word may settle at any time while CLK is high, with setup time
-before the falling edge. The `code_change` row tests words that arrive 0.2 ns and 20 ns after
-the rising edge.
+```
+CLK        __/""\__/""\__/""\__/""\__/""\__/""\__/""\__/""\__/""\__/""\__/""\__/""\
+GAIN       =====X=====X=====X=====X=====X=====X=====X=====X=====X=====X=====X=====X
+PD         """""""""\______________________________________________________________
+pd_core    """"""""""""""""""""\___________________________________________________
+pre_core   """"""""""""""""""""""""""""""""""""""""""""\___________________________
+READY      ______________________________________________________________/"""""""""
+OUTP-OUTN  sample k taken at a CLK fall, valid at the next CLK fall
+```
+
+| Parameter | Value |
+|---|---|
+| Word setup | the word registered at a CLK rising edge sets the gain of the sample taken at the next falling edge |
+| Latency | the input taken at a CLK falling edge is at the output before the next falling edge |
+| PD assertion | the core powers down at once and READY falls |
+| PD release | pd_core falls at the second CLK rising edge after PD falls |
+| Preset | pre_core stays high for 4 CLK periods after pd_core falls |
+| Ready | READY rises 7 CLK periods after pd_core falls |
+| Reset | RST_N low clears the word to 0 and holds the macro in power-down |
+
+The word passes latches inside the core: G[7:6] a latch transparent in p1, and G[5:0] one
+transparent in p1 and then one transparent in p2, so the word must settle while CLK is high.
+The logic's register meets this at every corner, which the flow's timing shows
+(`flow_slack_slow` and `flow_slack_fast` rows). While PD is high the CLK may keep running. The
+logic then gates its own clock, and the core's clock generator stops.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply, VDDA = VDDD | 1.08 to 1.32 V |
+| Temperature | 0 to 85 C |
+| Clock | 2 MHz, 50% duty |
+| Input | differential, common mode VDDA/2, at most 0.8 Vpp divided by the gain |
+| Output load | 1 pF per side, sampled in p1 and reset to VCM in p2 |
+| Signoff corners | tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 85 C |
+
+## Results
+
+Every row of the specification and of the project is listed below with its worst figure, where
+it was found and the netlist that gave it: "extracted array" means the whole circuit with the
+fine array from its Magic extraction and every other block on its schematic, "schematic" a
+block deck, and "model" the real-number model with its parameters from block simulations of
+the same corner and sample.
+
+<!-- results table: begin -->
+<!-- results table: end -->
+
+## Model
+
+model/doolga_model.sv is a real-number SystemVerilog model of the macro's core for Icarus. Each
+stage is a charge transfer with its own capacitors, side by side, and each op-amp has its
+incremental gain at nine output levels from -0.4 to 0.4 V, its offset, its loop time constant,
+its slew rate and its output swing. PD and PRE hold the outputs at VCM, and the op-amps work
+only once the bias has started and the preset has run. The model bench and the DNL bench take
+every parameter from block simulations of the same corner and sample:
+
+| Parameter | Block run |
+|---|---|
+| Ca, Cx bits, wiring and summing node of the fine array, each side | `.ac` transcapacitances of the extracted array in each phase |
+| Coarse groups one, spare, two and four and the summing node, each side | `.ac` transcapacitances of coarse_stage in p2 at codes 3, 2, 1 and 0 |
+| Op-amp gain, offset and swing | servoed DC sweep of each op-amp in its hold phase (`benches/model/opamps.sp`) |
+| Op-amp time constant | loop-gain crossover of each stage (`benches/blocks/opamp_settle.sp`) |
+| Op-amp slew rate | output current at full input imbalance over the load that the model's capacitors give |
+| Bias start-up after PD | `benches/startup.sp` (model bench only) |
+
+`scripts/model_bench.py` runs them, writes the parameters as defparams into the run folder
+(`model_params.svh`), and compares the model with one whole-circuit run that steps the word
+through codes 0, 64, 128, 191, 192 and 255 at a positive input and back at a negative one. The
+gain of each code is the output difference over the input difference, so offsets cancel. The
+model leaves out charge injection and the switches' on-resistance, and its summing-node
+capacitance is the simulated total less the other terms, so the model's total equals the
+circuit's. `make linearity` sweeps all 256 codes on the model at each corner into
+doc/linearity.md.
 
 ## Block figures
 
@@ -92,9 +187,18 @@ and the outputs in opposite directions in the hold phase, and compares the two c
 
 ## Plots
 
-![Code 160 at tt](plots/function_tt.png)
+Each plot is redrawn by `build/venv/bin/python3 scripts/plot_results.py` from the CI run folder
+`build/signoff/doolga` and from `make linearity`, and says so in its footer.
 
-![Settling at code 255, tt](plots/settling_tt.png)
+![Gain against code](plots/gain_code.png)
 
-Both plots are generated by `python3 scripts/plot_results.py` from `signoff sim` runs of the
-`function` and `settling` benches at tt.
+![DNL](plots/dnl.png)
+
+![Settling at code 255, ss_cold](plots/settling_ss_cold.png)
+
+![Wake-up at code 255, ss_cold](plots/wakeup_ss_cold.png)
+
+![Noise at code 255, ff_hot](plots/noise_ff_hot.png)
+
+The fine array's layout is drawn by `klayout -zz -r layout/fine_array_png.py` (see "Fine array
+layout" above).
