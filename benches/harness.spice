@@ -1,68 +1,10 @@
-* Doolga bench harness
+* Doolga core bench harness
 
 .include circuit/doolga_core.spice
+.include benches/harness_common.spice
 
-* KLU solves the whole circuit's matrix about 10% faster than ngspice's default.
-* The sampled figures need no more than ngspice's default reltol of 1e-3: from 1e-4,
-* the gain at code 255 moved by 2e-5 dB at tt and THD by 0.09 dB at -91 dBc, at 0.55 to
-* 0.6 times the CPU time. Decks that change the word every sample (code_change), time a
-* waveform (settling) or float in power-down (pd) set 1e-4 again.
-.option klu reltol=1e-3
-
-* supplies ramped from zero, and a separate one for the bench's own load switches
-* Every transient starts from all nodes at zero (uic), because the clocked core
-* has no DC operating point, so the supplies ramp up as at power-on.
-Vdda vdda 0 dc {vdd} pwl(0 0 100n {vdd})
-Vddd vddd 0 dc {vddd} pwl(0 0 100n {vddd})
-Vbench vdd_bench 0 {vdd}
-
-* common mode from the channel, 500 Ohm and 10 pF
-Vvcm vcm_s 0 dc {vdd/2} pwl(0 0 100n {vdd/2})
-Rvcm vcm_s vcm 500
-Cvcm vcm 0 10p
-
-* transimpedance stage output, 1 kOhm per side
-Rsp src_p inp 1k
-Rsn src_n inn 1k
-
-* clock, power-down, preset and code pins, 50 Ohm drivers
-Rclk clk_s clk 50
-Rpd pd_s pd 50
+* preset pin, driven by hand from each deck
 Rpre pre_s pre 50
-Rg7 g7_s g7 50
-Rg6 g6_s g6 50
-Rg5 g5_s g5 50
-Rg4 g4_s g4 50
-Rg3 g3_s g3 50
-Rg2 g2_s g2 50
-Rg1 g1_s g1 50
-Rg0 g0_s g0 50
-
-* VCM pin current, apart from the bench's own load on vcm
-Vvcm_pin vcm vcm_pin 0
+.param preset_delay=0
 
 xdut vdda vddd 0 inp inn vcm_pin clk pd pre g7 g6 g5 g4 g3 g2 g1 g0 outp outn doolga_core
-
-* next stage, 1 pF per side sampled in p1 and reset to VCM in p2
-* The load switches are timed from CLK with a 2 ns delay, so they never
-* overlap each other and open no later than the core's own p1.
-Rdly clk clkd 1k
-Cdly clkd 0 3p
-Badc_on adc_on_i 0 V = (v(clk) > 0.5*vddd && v(clkd) > 0.5*vddd) ? vddd : 0
-Badc_rst adc_rst_i 0 V = (v(clk) < 0.5*vddd && v(clkd) < 0.5*vddd) ? vddd : 0
-Radc_on adc_on_i adc_on 1k
-Cadc_on adc_on 0 0.2p
-Radc_rst adc_rst_i adc_rst 1k
-Cadc_rst adc_rst 0 0.2p
-Badc_onb adc_onb 0 V = vddd - v(adc_on)
-Badc_rstb adc_rstb 0 V = vddd - v(adc_rst)
-xsw_pn outp adc_on adc_p 0 sg13_lv_nmos w=4u l=0.13u
-xsw_pp outp adc_onb adc_p vdd_bench sg13_lv_pmos w=8u l=0.13u
-xsw_nn outn adc_on adc_n 0 sg13_lv_nmos w=4u l=0.13u
-xsw_np outn adc_onb adc_n vdd_bench sg13_lv_pmos w=8u l=0.13u
-xrs_pn adc_p adc_rst vcm 0 sg13_lv_nmos w=2u l=0.13u
-xrs_pp adc_p adc_rstb vcm vdd_bench sg13_lv_pmos w=4u l=0.13u
-xrs_nn adc_n adc_rst vcm 0 sg13_lv_nmos w=2u l=0.13u
-xrs_np adc_n adc_rstb vcm vdd_bench sg13_lv_pmos w=4u l=0.13u
-xcadc_p adc_p 0 cap_cmim w=25.7u l=25.7u
-xcadc_n adc_n 0 cap_cmim w=25.7u l=25.7u

@@ -1,0 +1,17 @@
+* Doolga macro bench harness
+
+.include circuit/doolga_core.spice
+.include circuit/doolga.spice
+.include build/logic/doolga_ctrl.spice
+.include benches/harness_common.spice
+
+* reset held through the supply ramp, released before the first CLK rising edge
+Vrst rst_s 0 pwl(0 0 200n 0 201n {vddd})
+Rrst rst_s rst_n 50
+
+* The logic releases the core's preset 3 periods later than the core decks do by
+* hand, so the input staircase is delayed by as much.
+.param preset_delay={3*tper}
+
+xdut vdda vddd 0 inp inn vcm_pin clk pd rst_n g7 g6 g5 g4 g3 g2 g1 g0 outp outn ready doolga
+Cready ready 0 50f
