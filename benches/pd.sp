@@ -1,6 +1,6 @@
 * Doolga power-down current
 
-.include benches/harness.spice
+.include benches/harness_macro.spice
 * In power-down the outputs and plates float, and at reltol 1e-3 KLU stopped at tt with a
 * timestep too small on VCM during the supply ramp, so this deck keeps the tighter tolerance.
 .option reltol=1e-4
@@ -8,16 +8,19 @@
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
 
-* clock keeps running, power-down and preset held high
+* clock keeps running, PD raised once the word is in the core
+* The logic registers the word only while it is awake, at the third CLK rising
+* edge, and fine_control takes it through its second latch in the p2 after that.
+* PD therefore stays low for 3.5 periods, and the logic's registers clear at once
+* when it rises.
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
-Vpd pd_s 0 {vddd}
-Vpre pre_s 0 {vddd}
+Vpd pd_s 0 pwl(0 0 {3.5*tper+20n} 0 {3.5*tper+21n} {vddd})
 Bsp src_p 0 V = vdd/2 + 0.01
 Bsn src_n 0 V = vdd/2 - 0.01
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) i(vvcm_pin) v(g7) v(g0)
+save i(vdda) i(vddd) i(vvcm_pin) v(xdut.g7) v(xdut.g0) v(xdut.pd_core) v(xdut.pre_core)
 let worst = -1
 let worst_a = 0
 let worst_d = 0
@@ -27,25 +30,35 @@ let fails = 0
 * run code 255, then code 0 with every Cx unit on VCM
 * The VCM pin current is taken as a magnitude, because a current that the
 * macro pushes into the VCM source loads the channel's buffer as much as one
-* it draws. Floating plates still drift for about 1 us after the supplies
-* settle, so the average starts at 2 us.
+* it draws. Floating plates still drift for about 1 us after PD rises at
+* 1.77 us, so the average starts at 3 us.
 foreach code 255 0
   alterparam word=$code
   alterparam word_a=$code
   alterparam word_b=$code
   reset
-  tran 0.5n 3u 0 5n uic
-  meas tran bit7 find v(g7) at=2u
-  meas tran bit0 find v(g0) at=2u
+  tran 0.5n 4u 0 5n uic
+  meas tran bit7 find v(xdut.g7) at=3u
+  meas tran bit0 find v(xdut.g0) at=3u
   let seen = (bit7 gt 0.5)*128 + (bit0 gt 0.5)
   let expect = ($code gt 0)*129
   if seen ne expect
-    echo "pd: code $code did not reach the pins"
+    echo "pd: code $code did not reach the core"
     let fails = fails + 1
   end
-  meas tran ia avg i(vdda) from=2u to=3u
-  meas tran id avg i(vddd) from=2u to=3u
-  meas tran ic avg i(vvcm_pin) from=2u to=3u
+
+  * check that the logic holds the core in power-down and preset
+  meas tran core_pd find v(xdut.pd_core) at=3u
+  meas tran core_pre find v(xdut.pre_core) at=3u
+  let awake = (core_pd lt 0.5) + (core_pre lt 0.5)
+  if awake gt 0
+    echo "pd: code $code, the logic left the core awake"
+    let fails = fails + 1
+  end
+
+  meas tran ia avg i(vdda) from=3u to=4u
+  meas tran id avg i(vddd) from=3u to=4u
+  meas tran ic avg i(vvcm_pin) from=3u to=4u
   let share_a = -ia*1e6
   let share_d = -id*1e6
   let share_c = abs(ic)*1e6
