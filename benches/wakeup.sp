@@ -1,17 +1,18 @@
 * Doolga wake-up from power-down
 
-.include benches/harness.spice
+.include benches/harness_macro.spice
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
 
 * clock runs throughout
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
-* power-down released 0.5 ns after the rising edge at 2.5 periods
-* The preset follows the logic: high in power-down and four periods after.
+* PD pin released 0.5 ns after the rising edge at 2.5 periods
+* The figure counts from the PD pin, so it includes the logic's synchroniser,
+* which releases the core at the second CLK rising edge after the pin, nearly
+* two periods later. The preset then holds for four more periods.
 .param trelease={2.5*tper+0.5n}
 Vpd pd_s 0 pwl(0 {vddd} {trelease} {vddd} {trelease+1n} 0)
-Vpre pre_s 0 pwl(0 {vddd} {trelease+4*tper} {vddd} {trelease+4*tper+1n} 0)
 
 * constant input at 90% of the 0.8 Vpp output
 .param gnom={pwr(2,floor(word/64))*(192+word-64*floor(word/64))/(192-word+64*floor(word/64))}
@@ -25,21 +26,22 @@ Bsn src_n 0 V = vdd/2 - 0.5*amp
 .param rail=0
 Vhold_vss gate_vss 0 pwl(0 {rail==1 ? vdd : 0} {trelease} {rail==1 ? vdd : 0} {trelease+1n} 0)
 Vhold_vdda gate_vdda_b 0 pwl(0 {rail==2 ? 0 : vdd} {trelease} {rail==2 ? 0 : vdd} {trelease+1n} {vdd})
-xhl_cop xdut.cop gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
-xhl_con xdut.con gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
+xhl_cop xdut.xcore.cop gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
+xhl_con xdut.xcore.con gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
 xhl_outp outp gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
 xhl_outn outn gate_vss 0 0 sg13_lv_nmos w=4u l=0.13u
-xhh_cop xdut.cop gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
-xhh_con xdut.con gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
+xhh_cop xdut.xcore.cop gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
+xhh_con xdut.xcore.con gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
 xhh_outp outp gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
 xhh_outn outn gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
 
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn)
-* Runs to 5.77 us after the release: the last sample, which the measure takes as the
-* final value, is 0.75 us after the 5 us limit, and a later sample must be settled too.
-tran 0.2n 7.02u 0 2n uic
+* Runs to 5.77 us after the core's release, 6.77 us after the PD pin's: the last
+* sample, which the measure takes as the final value, is 1.75 us after the 5 us
+* limit, and the samples between must be settled too.
+tran 0.2n 8.02u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(pd) v(outp) v(outn)
