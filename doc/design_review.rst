@@ -48,9 +48,10 @@ in ``signoff/pending``.
      - major
      - The logic gates its registers' clock with sg13g2_lgcp_1 while pd_core
        is high. The pd and power benches run the routed logic as kit cells.
-     - Not covered yet. The logic is not built, so ``pd_current`` and
-       ``power`` measure the analog core alone, and the logic rows are
-       pending.
+     - ``pd_current`` and ``power`` rows, whose decks run the routed logic
+       as kit cells around the core. At ff_hot the macro draws 1.47 uA in
+       power-down, 1.21 uA of it from VDDD (``signoff sim
+       signoff/doolga.toml pd --corner ff_hot``, extracted array).
    * - 4
      - PD clamps the current-source gates and the bias reference, so the
        CMFB capacitors start about 0.45 V wrong after power-down. The
