@@ -1,6 +1,10 @@
 * Doolga wake-up from power-down
 
 .include benches/harness_macro.spice
+* With the logic in, KLU at reltol 1e-3 stopped with a timestep too small during the
+* supply ramp at ss_cold, where the logic's flip-flops and the op-amps' power-on
+* nodes resolve together, and at the first gated clock edge at tt with rail=2.
+.option reltol=1e-4
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice

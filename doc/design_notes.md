@@ -111,6 +111,19 @@ switches tie the op-amp outputs to VCM, and the off output stages leak through t
 fix is in the op-amps, whose preset must act on the outputs only while PD is low. The VDDD
 leakage of the clock generator and the coarse stage was cut as well (see their entries).
 
+### Wake-up deck stopped with the logic in
+With the routed logic between the pins and the core, the wakeup deck at reltol 1e-3 stopped
+with a timestep too small 51 ns into the supply ramp at ss_cold (`signoff sim
+signoff/doolga.toml wakeup --corner ss_cold --at rail=0`, extracted array). VDDD is then half
+up, and the logic's flip-flops and the op-amps' output preset gates resolve in the same step.
+PD and PRE used to be ideal sources at full level from the start, so the core never saw them
+rise with the supply. The rail=2 case stopped the same way at tt, at the first gated clock
+edge after the release, and a ramp-only copy of the deck passed or stopped at ss_cold with the
+word alone changed, so the default tolerance can't be trusted here. The deck now runs at
+reltol 1e-4, as pd does. It gives 4.25 us at ss_cold in 397 s of CPU and 3.75 us at tt with
+rail 0 and rail 2, one microsecond more than the core alone because the figure now counts the
+synchroniser's two periods.
+
 ## Op-amps
 
 ### Open-loop gain of 55 to 65 dB
