@@ -49,8 +49,10 @@ in ``signoff/pending``.
      - major
      - The logic gates its registers' clock with sg13g2_lgcp_1 while pd_core
        is high. The pd and power benches run the routed logic as kit cells.
-     - ``pd_current`` at every corner and ``power`` at tt, both on the
-       macro with the routed logic as kit cells (``circuit/doolga.spice``).
+     - ``pd_current`` and ``power`` rows, whose decks run the routed logic
+       as kit cells around the core. At ff_hot the macro draws 1.47 uA in
+       power-down, 1.21 uA of it from VDDD (``signoff sim
+       signoff/doolga.toml pd --corner ff_hot``, extracted array).
    * - 4
      - PD clamps the current-source gates and the bias reference, so the
        CMFB capacitors start about 0.45 V wrong after power-down. The
