@@ -3,7 +3,7 @@
 * KLU solves the whole circuit's matrix about 10% faster than ngspice's default.
 * The sampled figures need no more than ngspice's default reltol of 1e-3: from 1e-4,
 * the gain at code 255 moved by 2e-5 dB at tt and THD by 0.09 dB at -91 dBc, at 0.55 to
-* 0.6 times the CPU time. Decks that change the word every sample (code_change), time a
+* 0.6 times the CPU time. Decks that change the word every sample (the model bench), time a
 * waveform (settling) or float in power-down (pd, wakeup) set 1e-4 again.
 .option klu reltol=1e-3
 

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Doolga real-number model: block parameters, agreement with the transistors, DNL.
-
-`model` prints err_db, the largest |model - transistor| settled gain over the
-tested codes, and code_err_db, the transistors' largest |gain - nominal| with the
-word changed every sample. `dnl` prints dnl_lsb over all 256 codes of the model.
-Both take every model parameter from block simulations of the same corner and
-sample, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR.
-"""
+"""Doolga model against its blocks and the whole circuit, and its DNL."""
 
 import argparse
 import math
@@ -319,10 +312,14 @@ def opamp_parameters(work, figures, settle, load):
             if not outside.any():
                 raise BenchError(f"{name.lower()} op-amp: gain stays above {SWING_GAIN} over the sweep")
             params[f"SWING_{label}_{name}"] = float(np.min(np.abs(vod[outside]))) / 2
-    params["TAU_COARSE_NS"] = need(settle, "tau_coarse_ns", "opamp_settle deck")
-    params["TAU_FINE_NS"] = need(settle, "tau_fine_ns", "opamp_settle deck")
-    # slew of the differential output: both outputs' full current into their loads
+    # A settle of None leaves the outputs settling at once, with no slew limit.
     for name in ("coarse", "fine"):
+        if settle is None:
+            params[f"TAU_{name.upper()}_NS"] = 0.0
+            params[f"SLEW_{name.upper()}"] = 0.0
+            continue
+        params[f"TAU_{name.upper()}_NS"] = need(settle, f"tau_{name}_ns", "opamp_settle deck")
+        # slew of the differential output: both outputs' full current into their loads
         current = min(abs(need(figures, f"i_slew_{name}_{side}_ua", "opamps deck")) for side in ("p", "n"))
         params[f"SLEW_{name.upper()}"] = 2.0 * current * 1e-6 / (load[name] * 1e-15) * 1e-6
     return params
@@ -463,11 +460,13 @@ def code_errors(samples):
 
 # block runs
 
-def block_parameters(work, vdd, high, startup):
+def block_parameters(work, vdd, high, timing):
     fine = fine_parameters(ngspice(work, "fine_array", fine_deck(high)))
     coarse = coarse_parameters(ngspice(work, "coarse_stage", coarse_deck(high)))
     opamps = ngspice(work, "opamps", opamp_deck())
-    settle = ngspice(work, "opamp_settle", block_deck("blocks/opamp_settle.sp", "Doolga model parameters: op-amp loops"))
+    settle = None
+    if timing:
+        settle = ngspice(work, "opamp_settle", block_deck("blocks/opamp_settle.sp", "Doolga model parameters: op-amp loops"))
     # op-amp loads for the slew rate: the fine array sampling at code 63 on the
     # coarse op-amp, and the next stage with Ca and Cx on the fine op-amp
     load = {
@@ -476,8 +475,8 @@ def block_parameters(work, vdd, high, startup):
     }
     params = {**fine, **coarse, **opamp_parameters(work, opamps, settle, load)}
 
-    # bias start-up after PD, which only the wake-up needs
-    if startup:
+    # bias start-up after PD
+    if timing:
         start = ngspice(work, "startup", block_deck("startup.sp", "Doolga model parameters: bias start-up"))
         params["T_BIAS_NS"] = need(start, "t_start_pd_us", "startup deck") * 1e3
     else:
@@ -508,8 +507,9 @@ def main(argv=None):
 
     try:
         write_spiceinit(work)
-        # The DNL takes settled gains long after the release, so it skips the bias start-up.
-        params = block_parameters(work, vdd, high, startup=args.bench == "model")
+        # The DNL takes settled gains long after the release, so it skips the runs that
+        # only set the model's timing: loop time constants, slew and bias start-up.
+        params = block_parameters(work, vdd, high, timing=args.bench == "model")
         if args.bench == "model":
             codes = [int(code) for code in args.codes.split(",")] if args.codes else list(TESTED_CODES)
             sequence = gain_sequence(codes)
