@@ -12,9 +12,10 @@
 * The logic registers the word only while it is awake, at the third CLK rising
 * edge, and fine_control takes it through its second latch in the p2 after that.
 * PD therefore stays low for 3.5 periods, and the logic's registers clear at once
-* when it rises.
+* when it rises. Code 0 is the reset word, so that run keeps PD high throughout.
+.param wake=1
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
-Vpd pd_s 0 pwl(0 0 {3.5*tper+20n} 0 {3.5*tper+21n} {vddd})
+Vpd pd_s 0 pwl(0 {vddd*(1-wake)} {3.5*tper+20n} {vddd*(1-wake)} {3.5*tper+21n} {vddd})
 Bsp src_p 0 V = vdd/2 + 0.01
 Bsn src_n 0 V = vdd/2 - 0.01
 
@@ -30,16 +31,22 @@ let fails = 0
 * run code 255, then code 0 with every Cx unit on VCM
 * The VCM pin current is taken as a magnitude, because a current that the
 * macro pushes into the VCM source loads the channel's buffer as much as one
-* it draws. Floating plates still drift for about 1 us after PD rises at
-* 1.77 us, so the average starts at 3 us.
+* it draws. Floating plates still drift for about 1 us after PD rises, at 1.77 us
+* or at power-on, so the average starts 1.23 us after that and lasts 1 us.
 foreach code 255 0
   alterparam word=$code
   alterparam word_a=$code
   alterparam word_b=$code
+  let start = 3u
+  if $code eq 0
+    alterparam wake=0
+    let start = 2u
+  end
+  let stop = start + 1u
   reset
-  tran 0.5n 4u 0 5n uic
-  meas tran bit7 find v(xdut.g7) at=3u
-  meas tran bit0 find v(xdut.g0) at=3u
+  tran 0.5n $&stop 0 5n uic
+  meas tran bit7 find v(xdut.g7) at=$&start
+  meas tran bit0 find v(xdut.g0) at=$&start
   let seen = (bit7 gt 0.5)*128 + (bit0 gt 0.5)
   let expect = ($code gt 0)*129
   if seen ne expect
@@ -48,17 +55,17 @@ foreach code 255 0
   end
 
   * check that the logic holds the core in power-down and preset
-  meas tran core_pd find v(xdut.pd_core) at=3u
-  meas tran core_pre find v(xdut.pre_core) at=3u
+  meas tran core_pd find v(xdut.pd_core) at=$&start
+  meas tran core_pre find v(xdut.pre_core) at=$&start
   let awake = (core_pd lt 0.5) + (core_pre lt 0.5)
   if awake gt 0
     echo "pd: code $code, the logic left the core awake"
     let fails = fails + 1
   end
 
-  meas tran ia avg i(vdda) from=3u to=4u
-  meas tran id avg i(vddd) from=3u to=4u
-  meas tran ic avg i(vvcm_pin) from=3u to=4u
+  meas tran ia avg i(vdda) from=$&start to=$&stop
+  meas tran id avg i(vddd) from=$&start to=$&stop
+  meas tran ic avg i(vvcm_pin) from=$&start to=$&stop
   let share_a = -ia*1e6
   let share_d = -id*1e6
   let share_c = abs(ic)*1e6

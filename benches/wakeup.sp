@@ -42,10 +42,10 @@ xhh_outn outn gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn)
-* Runs to 5.77 us after the core's release, 6.77 us after the PD pin's: the last
-* sample, which the measure takes as the final value, is 1.75 us after the 5 us
-* limit, and the samples between must be settled too.
-tran 0.2n 8.02u 0 2n uic
+* Runs to 5.77 us after the PD pin's release: the last sample, which the measure
+* takes as the final value, is 0.75 us after the 5 us limit, and a later sample
+* must be settled too.
+tran 0.2n 7.02u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(pd) v(outp) v(outn)
