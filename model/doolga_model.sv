@@ -236,30 +236,22 @@ module doolga_model #(
     return vsn - vsp;
   endfunction
 
-  // Output at which the op-amp's input equals the summing-node difference.
+  // Output at which the op-amp's input equals the summing-node difference
   // The residual is nearly linear in vod, so a few Newton steps converge.
-  function automatic real coarse_output(input logic [1:0] code, input real vin_p, vin_n);
-    real vod, residual, slope, delta;
-    integer k;
-    vod = 0.0;
-    delta = 1e-4;
-    for (k = 0; k < 8; k = k + 1) begin
-      residual = coarse_difference(code, vin_p, vin_n, vod) - coarse_input_for(vod);
-      slope = (coarse_difference(code, vin_p, vin_n, vod + delta) - coarse_input_for(vod + delta) - residual) / delta;
-      vod = vod - residual / slope;
-    end
-    return vod;
+  function automatic real residual(input logic fine, input logic [5:0] code, input real vp, vn, vod);
+    if (fine) return fine_difference(code, vp, vn, vod) - fine_input_for(vod);
+    return coarse_difference(code[1:0], vp, vn, vod) - coarse_input_for(vod);
   endfunction
 
-  function automatic real fine_output(input logic [5:0] code, input real vip, vin);
-    real vod, residual, slope, delta;
+  function automatic real stage_output(input logic fine, input logic [5:0] code, input real vp, vn);
+    real vod, error, slope, delta;
     integer k;
     vod = 0.0;
     delta = 1e-4;
     for (k = 0; k < 8; k = k + 1) begin
-      residual = fine_difference(code, vip, vin, vod) - fine_input_for(vod);
-      slope = (fine_difference(code, vip, vin, vod + delta) - fine_input_for(vod + delta) - residual) / delta;
-      vod = vod - residual / slope;
+      error = residual(fine, code, vp, vn, vod);
+      slope = (residual(fine, code, vp, vn, vod + delta) - error) / delta;
+      vod = vod - error / slope;
     end
     return vod;
   endfunction
@@ -304,7 +296,7 @@ module doolga_model #(
     if (biased() && pre === 1'b0 && cmfb_preset) begin
       coarse_code = g[7:6];
       fine_code = g[5:0];
-      coarse_target = coarse_output(coarse_code, vinp - vcm, vinn - vcm);
+      coarse_target = stage_output(1'b0, {4'b0000, coarse_code}, vinp - vcm, vinn - vcm);
       coarse_target_p = clip(coarse_target / 2.0, SWING_DOWN_COARSE, SWING_UP_COARSE);
       coarse_target_n = clip(-coarse_target / 2.0, SWING_DOWN_COARSE, SWING_UP_COARSE);
       coarse_target = coarse_target_p - coarse_target_n;
@@ -319,7 +311,7 @@ module doolga_model #(
   // end of p2: the fine stage takes the coarse output
   always @(posedge clk) begin
     if (coarse_valid && biased() && pre === 1'b0) begin
-      fine_target = fine_output(fine_code,
+      fine_target = stage_output(1'b1, fine_code,
                                 settled(coarse_target, $realtime - coarse_start, TAU_COARSE_NS, SLEW_COARSE) / 2.0,
                                 -settled(coarse_target, $realtime - coarse_start, TAU_COARSE_NS, SLEW_COARSE) / 2.0);
       fine_target_p = clip(fine_target / 2.0, SWING_DOWN_FINE, SWING_UP_FINE);

@@ -94,6 +94,21 @@ def need(figures, name, source):
     return figures[name]
 
 
+def ac_drive(source, label):
+    """Control lines that drive one source with 1 V AC and echo both summing nodes' charge.
+
+    Each figure is the summing-node charge per volt on the driven pin, in fF, and a
+    driven summing node gives its own total capacitance.
+    """
+    lines = [f"alter @{source}[acmag] = 1", f"ac lin 1 {AC_HZ} {AC_HZ}"]
+    for node in ("sp", "sn"):
+        sign = -1 if source == f"v{node}" else 1
+        lines.append(f"let value = {sign}*imag(i(v{node}))/omega*1e15")
+        lines.append(f'echo "{label}_{node} = $&value"')
+    lines.append(f"alter @{source}[acmag] = 0")
+    return lines
+
+
 # fine array
 
 FINE_PINS = ["SAMPLEA", "SAMPLEA_B", "HOLDA", "HOLDA_B"]
@@ -134,7 +149,6 @@ def fine_deck(high):
     lines += [f"VG_{pin} {pin} 0 {start[pin]}" for pin in FINE_PINS]
     lines.append("XFINE VDDA 0 VIP VIN VOP VON VCM VCMI SP SN P2A " + " ".join(FINE_PINS) + " fine_array")
 
-    # Each figure is the summing-node charge per volt on one driven pin, in fF.
     control = [".control", "set num_threads=1", f"let omega = 2*pi*{AC_HZ}"]
     current = dict(start)
 
@@ -146,13 +160,7 @@ def fine_deck(high):
                 current[pin] = levels[pin]
 
     def drive(source, label):
-        control.append(f"alter @{source}[acmag] = 1")
-        control.append(f"ac lin 1 {AC_HZ} {AC_HZ}")
-        for node in ("sp", "sn"):
-            sign = -1 if source == f"v{node}" else 1
-            control.append(f"let value = {sign}*imag(i(v{node}))/omega*1e15")
-            control.append(f'echo "{label}_{node} = $&value"')
-        control.append(f"alter @{source}[acmag] = 0")
+        control.extend(ac_drive(source, label))
 
     state("hold", 0)
     for source in ("vvop", "vvon", "vsp", "vsn"):
@@ -243,13 +251,7 @@ def coarse_deck(high):
         if code == 0:
             drives += [("vsp", "sp"), ("vsn", "sn")]
         for source, label in drives:
-            control.append(f"alter @{source}[acmag] = 1")
-            control.append(f"ac lin 1 {AC_HZ} {AC_HZ}")
-            for node in ("sp", "sn"):
-                sign = -1 if source == f"v{node}" else 1
-                control.append(f"let value = {sign}*imag(i(v{node}))/omega*1e15")
-                control.append(f'echo "code{code}_{label}_{node} = $&value"')
-            control.append(f"alter @{source}[acmag] = 0")
+            control.extend(ac_drive(source, f"code{code}_{label}"))
     control += [".endc", ".end", ""]
     return "\n".join(lines + control)
 

@@ -143,19 +143,15 @@ module tb_doolga;
                      edges_since_request));
   end
 
-  always @(negedge pre_core) begin
+  task automatic check_periods(input string what, input real expected);
     real periods;
     periods = ($realtime - t_release) / PERIOD;
-    if (periods < 4.0 - 1e-6 || periods > 4.0 + 1e-3)
-      fail($sformatf("pre_core fell %.4f periods after release, expected 4", periods));
-  end
+    if (periods < expected - 1e-6 || periods > expected + 1e-3)
+      fail($sformatf("%s %.4f periods after release, expected %.0f", what, periods, expected));
+  endtask
 
-  always @(posedge ready) begin
-    real periods;
-    periods = ($realtime - t_release) / PERIOD;
-    if (periods < 7.0 - 1e-6 || periods > 7.0 + 1e-3)
-      fail($sformatf("ready rose %.4f periods after release, expected 7", periods));
-  end
+  always @(negedge pre_core) check_periods("pre_core fell", 4.0);
+  always @(posedge ready) check_periods("ready rose", 7.0);
 
   // output at the end of p1, 1 ns before the falling edge
   task automatic read_output(output real vout);
