@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Doolga control logic benches in Icarus: failures and reset_unknowns.
-
-Compiles rtl/doolga_ctrl.sv with the kit's standard-cell models (for the clock
-gate), runs the self-checking bench around the model and the reset test, and
-prints the count line of each. A compile error, a crash or a missing count line
-exits non-zero.
-"""
+"""Doolga control logic benches in Icarus."""
 
 import os
 import re
@@ -21,6 +15,7 @@ BENCHES = (
 
 
 def run(top, sources, figure, work):
+    """Compile and run one bench, and return its count; any error raises."""
     image = os.path.join(work, f"{top}.vvp")
     log = os.path.join(work, f"{top}.log")
     paths = [os.path.join(ROOT, s) for s in sources]

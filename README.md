@@ -119,7 +119,8 @@ the logic still to come.
 ## Use
 
 You need the `signoff` command (the project's sign-off tool, installed on the design machines),
-ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and
+ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, the kit's stock OpenROAD flow under
+`$FLOW_HOME` (with Yosys and OpenROAD), Icarus Verilog, GNU make and Python 3 with NumPy and
 pytest. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF
 OPEN has failures that all stand in `signoff/pending`. The layout script needs gdstk, which
 `.ci/run` installs with NumPy and pytest into `build/venv`; to do the same by hand:
@@ -134,16 +135,20 @@ Simulate the whole circuit at the typical corner and print its table:
 make typical
 ```
 
+It draws the fine array, takes the control logic through the kit's stock OpenROAD flow, and
+runs every bench that has a row at tt on 8 cores (`JOBS=8`). In a fresh clone it took 9
+minutes of wall time and 46 CPU minutes on 8 cores.
+
 Run every check, which is the test command that CI runs:
 
 ```
 make check
 ```
 
-`make check` draws the fine array (`make layout`), runs `signoff run` on each configuration in
-`signoff/` over the corners tt, ss_hot, ss_cold and ff_hot, and then the project's own tests
-with pytest. It takes 20 to 23 minutes on 8 cores, and `.ci/run` prints the CPU minutes of
-each bench.
+`make check` draws the fine array (`make layout`), routes the control logic (`make logic`), runs
+`signoff run` on each configuration in `signoff/` over the corners tt, ss_hot, ss_cold and
+ff_hot, and then the project's own tests with pytest. `.ci/run` prints the CPU minutes of each
+bench.
 
 Each block also has decks of its own under `benches/blocks/`, listed in `signoff/doolga.toml`
 with names that start with `blk_`. No row uses them, so `signoff run` skips them. Run one at
@@ -160,6 +165,15 @@ not part of CI and takes about 30 minutes on 4 cores.
 
 `make gmid` rewrites the gm/ID tables in `doc/gmid/` from the kit's models.
 
+`make logic` runs `flow/flow.py`, which takes `rtl/doolga_ctrl.sv` through the stock flow under
+`$FLOW_HOME` with its slow and fast corners, and then `scripts/logic_netlist.py`, which turns
+the routed netlist into `build/logic/doolga_ctrl.spice` of the kit's standard cells. The
+function, pd, power and wakeup benches simulate the macro top `circuit/doolga.spice` with that
+netlist. `python3 scripts/logic_bench.py` runs both Icarus benches of the logic on its own.
+
+`make linearity` runs the model at all 256 codes at the four corners and rewrites
+`doc/linearity.md` (about a minute on 4 cores). It is not part of CI.
+
 The fine array is the one drawn cell. `make layout` writes `build/gds/fine_array.gds`:
 `layout/pcells.py` makes the kit's MOS, tap and MIM PCells in KLayout, and `layout/fine_array.py`
 places and wires them with gdstk. `signoff run signoff/fine_array.toml` checks its DRC, LVS,
@@ -167,15 +181,19 @@ extraction and charge ratio, and `signoff extract signoff/fine_array.toml fine_a
 match alone in seconds and writes `build/extracted/fine_array.spice`, which
 `scripts/parasitics.py` reads. `klayout -zz -r layout/fine_array_png.py` redraws
 `doc/plots/fine_array_layout.png`, and `build/venv/bin/python3 scripts/plot_results.py` the
-datasheet's plots from `signoff sim` runs of `function` and `settling` at tt (it needs
-matplotlib in `build/venv`).
+datasheet's other plots from CI's run folder `build/signoff/doolga` and from `make linearity`
+(it needs matplotlib in `build/venv`). `python3 scripts/datasheet_table.py` rewrites the
+datasheet's results table from the same run.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `circuit/` | One block a file, hand-written SPICE. `doolga_core.spice` is the analog top |
-| `benches/` | ngspice testbenches, one for each row of the specification |
+| `circuit/` | One block a file, hand-written SPICE. `doolga_core.spice` is the analog top and `doolga.spice` the macro with the logic |
+| `rtl/` | Control logic, synthesisable SystemVerilog |
+| `flow/` | Stock OpenROAD flow script, settings and constraints of the logic |
+| `model/` | Real-number SystemVerilog model of the macro |
+| `benches/` | ngspice testbenches, one for each row of the specification; `benches/logic/` holds the Icarus benches and `benches/model/` the model's own deck and testbench |
 | `scripts/` | Waveform measurements, the crossing record, the wiring report, plots and the gm/ID table |
 | `layout/` | Layout scripts of the fine array |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
