@@ -381,3 +381,28 @@ is on from the end of p1a until the next p1 and so covers the whole of p2. Outsi
 opens a second device in the stack. The stacks are 1.5 times wider to keep the edges. The
 stage draws 0.058 uA at ff_hot (`blk_clkgen_tran`, code 0, schematic), and the slowest gate
 edge is 0.27 ns at ss_cold (`blk_coarse_sample`, schematic).
+
+## Model
+
+### Op-amp swing not reached by the gain sweep
+The servoed DC sweep of both op-amps first ran from -0.7 to 0.7 V of differential output, and
+at tt the incremental gain was still 2219 (coarse) and 521 (fine) at its ends, so the sweep
+gave no output swing for the model. The sweep now runs to 1.1 V, and the swing is read where
+the incremental gain falls below 10: 0.483 V per side for the coarse op-amp and 0.469 V for the
+fine one at tt (`signoff sim signoff/doolga.toml dnl --corner tt --samples 0`, schematic op-amps,
+`model_params.svh` in the run folder).
+
+### Block decks read the run's header twice
+ngspice expands environment variables in `.include`, so the op-amp deck, which names
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` itself, also got the two lines that the model bench
+puts at the top of every deck it writes. The corner libraries and the cells were read twice
+without an error. The bench now runs that deck as it is and adds the two lines only to the
+decks that it borrows from `benches/`.
+
+### Unit missing from bit 5 on one side only
+With one unit of bit 5 missing on the P side alone, the worst DNL stays near 0.62 LSB, inside
+the 0.75 LSB limit, so the planted fault would only be caught by a lucky mismatch draw (design
+review, case 15). The fault moves one unit of bit 5 to Ca on both sides, as a slip in the shared
+32-unit group would. The model then gives -0.96 LSB at the step from 31 to 32 and +1.55 LSB at 63
+to 64 at tt (`signoff sim signoff/doolga.toml dnl --corner tt --samples 0` on a patched copy,
+extracted array), against 0.126 LSB on the clean array.
