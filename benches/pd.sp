@@ -3,7 +3,9 @@
 .include benches/harness_macro.spice
 * In power-down the outputs and plates float, and at reltol 1e-3 KLU stopped at tt with a
 * timestep too small on VCM during the supply ramp, so this deck keeps the tighter tolerance.
-.option reltol=1e-4
+* With the logic in, KLU stopped the same way at ss_cold even at 1e-4, while ngspice's own
+* sparse solver passes, so this deck uses that.
+.option reltol=1e-4 sparse
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
