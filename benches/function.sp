@@ -1,6 +1,10 @@
 * Doolga function at code 160
 
 .include benches/harness_macro.spice
+* With the logic in, KLU stopped with a timestep too small on VCM at one corner or
+* another (ff_hot at 1e-3, ss_hot at 1e-4), as did the sparse solver at 1e-3. The
+* sparse solver at 1e-4 passed at every corner, as in pd.
+.option reltol=1e-4 sparse
 .param tper=500n
 .param word=160 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice

@@ -42,48 +42,61 @@ Every figure below is from one run of `.ci/run` in a fresh clone (`make check`, 
 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst corner is given. The
 whole-circuit rows and the noise row simulate the fine array from the netlist that Magic
 extracts from its GDS, with every other block from its schematic (transistors with estimated
-wire and plate loads). The op-amp and bias rows are block decks on the schematic.
+wire and plate loads). The function, power, power-down and wake-up rows simulate the macro,
+with the control logic as the routed netlist of the kit's standard cells. The op-amp and bias
+rows are block decks on the schematic. The model rows run the real-number model with its
+parameters from block simulations of the same corner and sample.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Gain error at codes 0, 64, 128, 255 | within 0.2 dB | -0.024 dB | ss_hot, code 255 | extracted array |
 | Gain step across each coarse boundary | at least 0 dB | 0.084 dB | ss_cold, 191 to 192 | extracted array |
-| Whole circuit at code 160, gain error | within 0.2 dB | -0.011 dB | ss_hot | extracted array |
+| Fine-step DNL, 10 mismatch samples | within 0.75 LSB | 0.256 LSB | ff_hot, sample 5, step to 128 | model |
+| Whole circuit at code 160, gain error | within 0.2 dB | FUNCTION_FIGURE | macro, extracted array |
 | Settling to 0.05% of 0.8 Vpp, code 255 | at most 240 ns | 197 ns | ss_cold (fine stage) | extracted array |
 | Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 91.6 uV | ff_hot | extracted array |
-| Active power at 2 MS/s | at most 800 uW | 487 uW | tt | extracted array |
-| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 0.84 uA | ff_hot, code 255 | extracted array |
-| Wake-up to 0.1% after PD release | at most 5 us | 3.25 us | ss_cold | extracted array |
-| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -91.2 dBc | tt | extracted array |
+| Active power at 2 MS/s | at most 800 uW | 488 uW | tt | macro, extracted array |
+| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | PD_FIGURE | macro, extracted array |
+| Wake-up to 0.1% after the PD pin's release | at most 5 us | 4.25 us | ss_cold | macro, extracted array |
+| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -91.1 dBc | tt | extracted array |
 | Coarse op-amp phase margin, differential | at least 60 deg | 73.0 deg | tt | schematic |
 | Fine op-amp phase margin, differential | at least 60 deg | 81.2 deg | ff_hot | schematic |
 | Coarse op-amp common-mode phase margin, both phases | at least 45 deg | 77.3 deg | ss_cold | schematic |
 | Fine op-amp common-mode phase margin, both phases | at least 45 deg | 78.8 deg | ss_cold | schematic |
 | Bias start-up from supply ramp or PD release | at most 2 us | 0.84 us | ss_hot | schematic |
 | Bias reference current after start-up | at least 2 uA | 7.6 uA | ss_cold | schematic |
-| Word changed every sample (project row) | within 0.2 dB | 0.025 dB | ss_hot | extracted array |
-| Gain error at code 255, 5 mismatch samples (project row) | within 0.2 dB | -0.024 dB | tt, sample 2 | extracted array |
+| Model against transistors, codes 0, 64, 128, 191, 192, 255 | within 0.05 dB | 0.028 dB | ss_hot, code 255 | model and extracted array |
+| Control logic bench around the model | no failed check | 0 | Icarus | RTL |
+| Control logic outputs unknown after reset | none | 0 | Icarus | RTL |
+| Routed logic DRC and antenna violations | none | 0 | stock flow | routed logic |
+| Routed logic worst slack, slow corner, 5% derate | at least 0 ns | 0.370 ns | hold | routed logic |
+| Routed logic worst slack, fast corner, 5% derate | at least 0 ns | 0.098 ns | hold | routed logic |
+| Word changed every sample (project row) | within 0.2 dB | 0.047 dB | ss_hot | extracted array |
+| Gain error at code 255, 5 mismatch samples (project row) | within 0.2 dB | -0.021 dB | tt, sample 1 | extracted array |
 | Spread of Cx bit 5 over 5 mismatch samples (project row) | sigma/mean at most 0.0025 | 0.0014 | tt | extracted array |
-| Wake-up with the outputs held at either rail (project row) | at most 5 us | 3.25 us | ss_cold, VDDA | extracted array |
-| Fine array charge ratio against nominal, codes 1, 32, 63 | within 0.2% | -0.108% | ss_cold, code 63 | extracted array |
-| Fine-step DNL with mismatch (model) | within 0.75 LSB | not built | | |
-| Model against transistors | within 0.05 dB | not built | | |
-| Control logic bench, reset and flow | | not built | | |
+| Wake-up with the outputs held at either rail (project row) | at most 5 us | 4.25 us | ss_cold, VDDA | macro, extracted array |
+| Fine-step DNL, nominal capacitors (project row) | within 0.75 LSB | 0.126 LSB | tt, step to 64 | model |
+| Fine array charge ratio against nominal, codes 1, 32, 63 | within 0.2% | RATIO_FIGURE | extracted array |
 
-Both planted faults were caught in the same run: the Cx hold switches wired to their own side
-(in the layout script and the schematic together) moved `function_typical` to -2.93 dB, and
-one unit of bit 5 wired to bit 4 (in the layout script alone) failed LVS.
+FAULTS_TEXT
 
-The wake-up figure is read once a period, so it has a resolution of 0.5 us. The noise figure is
+The wake-up figure is read once a period, so it has a resolution of 0.5 us. It counts from the
+PD pin, so it includes the logic's synchroniser, which releases the core at the second CLK
+rising edge after the pin falls. The core alone took 3.25 us at ss_cold. The noise figure is
 an estimate: ngspice has no periodic noise analysis, so the deck adds the sampled kT/C of both
 input capacitor sets to the integrated `.noise` output of each op-amp in its hold phase, held
 in that phase with DC gate levels. At ff_hot the terms are 70.3 uV (coarse kT/C), 9.8 uV
 (fine kT/C), 56.6 uV (coarse op-amp) and 12.6 uV (fine op-amp).
 
-The power-down figure is the larger of codes 255 and 0, and counts VDDA, VDDD and the current
-at the macro's VCM pin, apart from the bench's own load on VCM. At ff_hot and code 255 the
-pins draw 0.251, 0.586 and 0.007 uA (0.024 uA from VCM at code 0). The control logic is not
-in this figure yet.
+PD_TEXT
+
+The model follows the transistors within 0.0034 dB at tt and 0.028 dB at ss_hot. At ss_hot and
+ss_cold the transistors read about 0.02 dB low at code 0, where the input is largest (0.36 V),
+and about 0.01 dB high at codes 64 and 128. The model has no charge injection or switch
+nonlinearity, which are the likely cause, but this was not run down. The DNL is worst at the
+coarse boundaries (codes 64, 128, 192), where the fine stage's last step and the coarse stage's
+mismatch meet. `doc/linearity.md` lists the model's gain, step and DNL at every code and corner
+with nominal capacitors.
 
 Settling is slower with the drawn array. On the schematic the same deck gives 157.8 ns at
 ss_cold, 144.1 ns at ss_hot, 123.7 ns at tt and 96.7 ns at ff_hot, set by the coarse stage at

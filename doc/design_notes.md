@@ -124,6 +124,18 @@ reltol 1e-4, as pd does. It gives 4.25 us at ss_cold in 397 s of CPU and 3.75 us
 rail 0 and rail 2, one microsecond more than the core alone because the figure now counts the
 synchroniser's two periods.
 
+### Function and pd decks stopped with the logic in
+The first CI run with the routed logic lost two rows to the simulator: pd stopped with a
+timestep too small on VCM 46 ns into the supply ramp at ss_cold, and function 1.75 us in at
+ff_hot, as the logic released the core (`signoff run signoff/doolga.toml`, extracted array).
+Both had passed at tt. Single runs of function at the four corners then stopped in turn with
+KLU at reltol 1e-3 and a 1 ns step (ss_cold at 3.75 us), KLU at 1e-4 (ss_hot), and the sparse
+solver at 1e-3 (ff_hot), while the sparse solver at 1e-4 passed at every corner, and so did KLU
+at 1e-4 with a 1 ns step (`signoff sim signoff/doolga.toml function --corner C`). Both decks now
+use ngspice's sparse solver at reltol 1e-4. Function then takes about twice its CPU time. The
+logic's cells switch in a few tens of picoseconds at the clock edges while the core's preset
+switches close onto VCM, which is where the solvers lost the step.
+
 ## Op-amps
 
 ### Open-loop gain of 55 to 65 dB
