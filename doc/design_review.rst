@@ -184,6 +184,7 @@ in ``signoff/pending``.
        At most 130 CPU minutes with the drawn array and 160 with the
        model and logic.
      - The bench-minutes table that every CI run prints, with 8-core and
-       2-core figures in the README. With the drawn array it reads 148 to 164
-       CPU minutes, over the 130 aimed at, and the item stands in
-       ``signoff/pending`` with its three recorded attempts.
+       2-core figures in the README. With the model, the DNL and the routed
+       logic it reads 181.0 CPU minutes in 32 minutes, over the 160 and 30
+       aimed at, and the item stands in ``signoff/pending`` with its three
+       recorded attempts.

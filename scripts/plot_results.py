@@ -131,12 +131,13 @@ def plot_wakeup(path, corner, note, out):
     if releases.size == 0:
         raise ValueError(f"{path}: PD is never released")
     release = releases[-1]
-    falls, _, vout = dm.held_samples(table, level, 0)
-    after = falls + 500e-9 - 1e-9 > release
+    falls = dm.crossings(time, table["v(clk)"], level, rising=False)
+    vout = dm.sample(time, table["v(outp)"] - table["v(outn)"], falls - 1e-9)
+    after = falls > release
     final = vout[-1]
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
     axes.plot((time - release) * 1e6, table["v(outp)"] - table["v(outn)"], lw=0.6, label="OUTP - OUTN")
-    axes.plot((falls[after] + 500e-9 - 1e-9 - release) * 1e6, vout[after], "o", ms=4, label="next-stage samples")
+    axes.plot((falls[after] - 1e-9 - release) * 1e6, vout[after], "o", ms=4, label="next-stage samples")
     axes.axhspan(final - 1e-3 * abs(final), final + 1e-3 * abs(final), color="g", alpha=0.3, label="0.1% of final")
     axes.axvline(5.0, color="r", lw=0.6, ls=":", label="5 us")
     axes.set_xlim(-0.5, (time[-1] - release) * 1e6)
@@ -197,7 +198,7 @@ def main(argv=None):
         plot_wakeup(os.path.join(run, "wakeup", "ss_cold", "wave.dat"), "ss_cold",
                     f"scripts/plot_results.py: wakeup bench at ss_cold in {source}",
                     os.path.join(args.out, "wakeup_ss_cold.png"))
-        plot_noise(os.path.join(run, "noise", "ff_hot", "run.log"), "ff_hot",
+        plot_noise(os.path.join(run, "noise", "ff_hot_temp_85", "run.log"), "ff_hot",
                    f"scripts/plot_results.py: noise bench at ff_hot in {source}",
                    os.path.join(args.out, "noise_ff_hot.png"))
     except (OSError, ValueError, KeyError, dm.MeasureError) as error:

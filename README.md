@@ -52,11 +52,11 @@ parameters from block simulations of the same corner and sample.
 | Gain error at codes 0, 64, 128, 255 | within 0.2 dB | -0.024 dB | ss_hot, code 255 | extracted array |
 | Gain step across each coarse boundary | at least 0 dB | 0.084 dB | ss_cold, 191 to 192 | extracted array |
 | Fine-step DNL, 10 mismatch samples | within 0.75 LSB | 0.256 LSB | ff_hot, sample 5, step to 128 | model |
-| Whole circuit at code 160, gain error | within 0.2 dB | FUNCTION_FIGURE | macro, extracted array |
+| Whole circuit at code 160, gain error | within 0.2 dB | -0.011 dB | ss_hot | macro, extracted array |
 | Settling to 0.05% of 0.8 Vpp, code 255 | at most 240 ns | 197 ns | ss_cold (fine stage) | extracted array |
 | Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 91.6 uV | ff_hot | extracted array |
 | Active power at 2 MS/s | at most 800 uW | 488 uW | tt | macro, extracted array |
-| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | PD_FIGURE | macro, extracted array |
+| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 1.47 uA | ff_hot, code 255 | macro, extracted array |
 | Wake-up to 0.1% after the PD pin's release | at most 5 us | 4.25 us | ss_cold | macro, extracted array |
 | THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -91.1 dBc | tt | extracted array |
 | Coarse op-amp phase margin, differential | at least 60 deg | 73.0 deg | tt | schematic |
@@ -76,9 +76,13 @@ parameters from block simulations of the same corner and sample.
 | Spread of Cx bit 5 over 5 mismatch samples (project row) | sigma/mean at most 0.0025 | 0.0014 | tt | extracted array |
 | Wake-up with the outputs held at either rail (project row) | at most 5 us | 4.25 us | ss_cold, VDDA | macro, extracted array |
 | Fine-step DNL, nominal capacitors (project row) | within 0.75 LSB | 0.126 LSB | tt, step to 64 | model |
-| Fine array charge ratio against nominal, codes 1, 32, 63 | within 0.2% | RATIO_FIGURE | extracted array |
+| Fine array charge ratio against nominal, codes 1, 32, 63 | within 0.2% | -0.108% | ss_cold, code 63 | extracted array |
 
-FAULTS_TEXT
+Every planted fault was caught in the same run. The Cx hold switches wired to their own side
+(in the layout script and the schematic together) moved `function_typical` to -2.93 dB. One
+unit of bit 5 moved to Ca on both sides (layout script and schematic) moved `dnl_typical` to
+1.55 LSB. The logic's ready decode one state early gave 304 failed checks in `logic_bench`.
+One unit of bit 5 wired to bit 4 (in the layout script alone) failed LVS of the fine array.
 
 The wake-up figure is read once a period, so it has a resolution of 0.5 us. It counts from the
 PD pin, so it includes the logic's synchroniser, which releases the core at the second CLK
@@ -88,7 +92,12 @@ input capacitor sets to the integrated `.noise` output of each op-amp in its hol
 in that phase with DC gate levels. At ff_hot the terms are 70.3 uV (coarse kT/C), 9.8 uV
 (fine kT/C), 56.6 uV (coarse op-amp) and 12.6 uV (fine op-amp).
 
-PD_TEXT
+The power-down figure is the larger of codes 255 and 0, and counts VDDA, VDDD and the current
+at the macro's VCM pin, apart from the bench's own load on VCM. At ff_hot and code 255 the
+pins draw 0.248, 1.214 and 0.006 uA (0.022 uA from VCM at code 0). Of the VDDD current, about
+0.6 uA is the control logic's leakage with its clock gated (`signoff sim signoff/doolga.toml
+blk_logic --corner ff_hot` gives 0.60 uA for the logic alone, clock running). Active power at
+tt is 488 uW, of which the logic and the other VDDD circuits take 21 uW.
 
 The model follows the transistors within 0.0034 dB at tt and 0.028 dB at ss_hot. At ss_hot and
 ss_cold the transistors read about 0.02 dB low at code 0, where the input is largest (0.36 V),
@@ -118,16 +127,17 @@ described in `doc/datasheet.md`.
 
 ### What CI costs
 
-The last CI run took 20 minutes on 8 cores, and its bench-minutes table, which sums the time of
-each ngspice run, came to 148.1 CPU minutes: gain_step 37.2, gain 23.6 (with the 5 mismatch
-samples), code_change 24.4, wakeup 18.1, settling 11.5, thd 8.7, pd 7.1, function 6.4,
-fine_array ratio 3.1, and 8.0 for noise, stability, startup, power and fine_draws. An earlier
-run of the same benches on the same machine read 164.3 CPU minutes in 23 minutes, so the table
-moves by about 10% with the machine's load. Either way it is over the 130 CPU minutes aimed at,
-and the item stands in `signoff/pending` with its three recorded attempts. On a 2-core machine
-the same runs would take about 148 / 2 = 74 to 164 / 2 = 82 minutes, plus a few minutes of
-layout, extraction and tests, within CI's 120 minutes but with little room for the model and
-the logic still to come.
+The last CI run took 32 minutes on 8 cores, and its bench-minutes table, which sums the time of
+each ngspice run, came to 181.0 CPU minutes: wakeup 39.4 (four corners and the two rail cases,
+at reltol 1e-4), function 24.2 (with its fault rerun, on the sparse solver at 1e-4), gain 23.9
+(with the 5 mismatch samples), model 23.4, gain_step 17.3, pd 15.8, settling 9.8, dnl 8.4 (40
+mismatch samples and the nominal row), thd 6.7, fine_array ratio 3.3, and 8.8 for noise,
+stability, startup, power, fine_draws, flow and the logic benches. Both figures are over the
+30 minutes and 160 CPU minutes aimed at, and the item stands in `signoff/pending`. The macro
+benches, which carry the routed logic, cost the most: at ngspice's default tolerance they
+stopped with a timestep too small at one corner or another (`doc/design_notes.md`). On a 2-core
+machine the same runs would take about 181 / 2 = 91 minutes, plus a few minutes of layout,
+flow, extraction and tests, within CI's 120 minutes.
 
 ## Use
 

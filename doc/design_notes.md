@@ -72,6 +72,28 @@ run and keep reltol 1e-4 (see "Code change at ngspice's default tolerance"), the
 fix the number of runs, and every run starts from power-on. The item stands in
 `signoff/pending` with this figure.
 
+### CI over its budget with the logic
+With the model, the DNL and the routed logic in the macro benches, one CI run took 32 minutes
+on 8 cores and 181.0 CPU minutes in its bench-minutes table (`.ci/run` in a fresh clone),
+against 30 minutes and 160 CPU minutes. The macro benches cost the most, because they no longer
+run at ngspice's default tolerance (see "Function and pd decks stopped with the logic in" and
+"Wake-up deck stopped with the logic in"). Three attempts were recorded:
+
+1. The dnl bench skips the runs that set only the model's timing (loop time constants, slew and
+   bias start-up), since it takes settled gains. The DNL at tt did not move (0.125771 LSB, `signoff
+   sim signoff/doolga.toml dnl --corner tt --samples 0`), and the run went from 14 to 11 s. The pd
+   deck takes code 0 from the logic's reset word with PD high from power-on, which saves the
+   awake start of that run (199 s at ff_hot in place of 268 s, under load). The wake-up run ends
+   0.75 us after its 5 us limit, as the core deck did, in place of 1.75 us. The first CI run then
+   read 147.0 CPU minutes for the doolga configuration, but lost pd at ss_cold and function at
+   ff_hot to the simulator.
+2. The wake-up deck at reltol 3e-4 passed at ss_cold (rail 0) and at tt (rail 2) in 354 and 342 s
+   against about 400 s at 1e-4, and KLU at 1e-3 with `rshunt=1e12` stopped at ss_cold on CLK. With
+   two cases only, 3e-4 was not kept.
+3. Function with KLU at 1e-3 and a 1 ns step, with KLU at 1e-4, or with the sparse solver at
+   1e-3 stopped at one corner or another, so it runs on the sparse solver at 1e-4 at about twice
+   the CPU time. The second CI run was green and read 181.0 CPU minutes in 32 minutes.
+
 ### Code change at ngspice's default tolerance
 At reltol 1e-3 the code_change row gave 0.524 dB at tt. One output, code 192 held in p1 while
 the word changed to 255 20 ns after the rising edge, moved by 8.5% when the word changed and
