@@ -41,14 +41,14 @@ xhh_outn outn gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(outp) v(outn)
+save v(clk) v(pd) v(outp) v(outn) v(ready)
 * Runs to 5.77 us after the PD pin's release: the last sample, which the measure
 * takes as the final value, is 0.75 us after the 5 us limit, and a later sample
 * must be settled too.
 tran 0.2n 7.02u 0 2n uic
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat v(clk) v(pd) v(outp) v(outn)
+wrdata wave.dat v(clk) v(pd) v(outp) v(outn) v(ready)
 .endc
 
 .end

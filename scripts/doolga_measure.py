@@ -131,20 +131,40 @@ def settling_time(time, signal, start, end, band):
     return t[last] + fraction * (t[last + 1] - t[last]) - start
 
 
-def wake_time(times, samples, release, tolerance):
-    """Time from release until every later sample is within tolerance of the last."""
+def wake_time(times, samples, release, tolerance, steady_count=2):
+    """Time from release until every later sample is within tolerance of the last.
+
+    The last sample stands for the final value only if the last steady_count
+    samples agree within a tenth of the band, so a slow tail fails.
+    """
     times = np.asarray(times, dtype=float)
     samples = np.asarray(samples, dtype=float)
     if times.size < 3 or times.size != samples.size:
         raise MeasureError("need three or more samples")
+    if steady_count < 2 or times.size < steady_count + 1:
+        raise MeasureError(f"need more than {steady_count} samples to check the final value")
     final = samples[-1]
     if final == 0:
         raise MeasureError("final output is zero, so no relative band exists")
+    drift = np.ptp(samples[-steady_count:]) / abs(final)
+    if drift > 0.1 * tolerance:
+        raise MeasureError(f"last {steady_count} samples spread by {drift * 100:.4g}% of final, "
+                           f"more than a tenth of the {tolerance * 100:.4g}% band")
     bad = np.nonzero(np.abs(samples - final) > tolerance * abs(final))[0]
     settled = times[bad[-1] + 1] if bad.size else times[0]
     if bad.size and bad[-1] + 1 >= times.size - 1:
         raise MeasureError("output not settled before the last sample")
     return max(settled - release, 0.0)
+
+
+def worst_error(samples, final):
+    """Largest |sample - final| relative to |final|."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size == 0:
+        raise MeasureError("no samples")
+    if final == 0:
+        raise MeasureError("final output is zero, so no relative error exists")
+    return float(np.max(np.abs(samples - final)) / abs(final))
 
 
 def average(time, signal, start, end):
