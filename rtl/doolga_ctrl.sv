@@ -35,8 +35,8 @@ module doolga_ctrl (
     else        g_core <= gain;
 
   // wake-up count
-  // The count runs in Gray code and stops at 7, so that every step changes one bit
-  // and neither decode below can glitch onto the analog core or the READY pin.
+  // The count runs in Gray code and stops at 7, so that every clocked step changes
+  // one bit and the preset decode cannot glitch onto the analog core.
   always_ff @(posedge gated_clk or negedge awake)
     if (!awake) count <= 3'b000;
     else
@@ -50,8 +50,15 @@ module doolga_ctrl (
         default: count <= 3'b100;
       endcase
 
-  // preset until 4 periods after release, ready after 7
+  // preset until 4 periods after release
   assign pre_core = ~(awake & count[2]);
-  assign ready    = count == 3'b100;
+
+  // ready 7 periods after release, from its own flop
+  // A decode of the count could pulse high while PD or reset clears the count's
+  // flops from 110 or 111 in an uneven order. The flop is cleared with the count
+  // and its D input is true in 101 and 100, so it rises at the count's step to 100.
+  always_ff @(posedge gated_clk or negedge awake)
+    if (!awake) ready <= 1'b0;
+    else        ready <= count[2] & ~count[1];
 
 endmodule
