@@ -66,15 +66,47 @@ def bench_gain_error(table, skip):
     figure("err_db", bench_gain(table, skip))
 
 
+def word_changes(table, start, end):
+    """True where any bit of G[7:0] crosses mid-supply between start and end."""
+    level = clock_level(table)
+    time = table["time"]
+    for bit in range(8):
+        name = f"v(g{bit})"
+        if name not in table:
+            raise dm.MeasureError(f"no column {name}")
+        edges = np.concatenate([dm.crossings(time, table[name], level, rising)
+                                for rising in (True, False)])
+        if np.any((edges > start) & (edges < end)):
+            return True
+    return False
+
+
 def bench_gain_step(table, skip):
-    falls, vin, vout = dm.held_samples(table, clock_level(table), skip)
+    level = clock_level(table)
+    time = table["time"]
+    falls, vin, vout = dm.held_samples(table, level, skip)
+    reads = dm.crossings(time, table["v(clk)"], level, rising=False)[skip + 1:][:falls.size] - 1e-9
+    rises = dm.crossings(time, table["v(clk)"], level, rising=True)
     code = codes_at(table, falls)
-    values = sorted(set(code))
+
+    # drop samples whose word moves between the latching rise and the read
+    # The core latches the word from the CLK rise before the sampling edge, and a
+    # change while the output is held kicks that output, so such a sample counts
+    # for neither code.
+    steady = np.ones(falls.size, dtype=bool)
+    for index, (fall, read) in enumerate(zip(falls, reads)):
+        earlier = rises[rises < fall]
+        latch = earlier[-1] if earlier.size else time[0]
+        if word_changes(table, latch, read):
+            steady[index] = False
+            progress(f"sample at {fall * 1e9:.1f} ns: word changes before its output is read, left out")
+
+    values = sorted(set(code[steady]))
     if len(values) != 2 or values[1] - values[0] != 1:
         raise dm.MeasureError(f"expected two adjacent codes, got {values}")
     gains = []
     for value in values:
-        chosen = code == value
+        chosen = steady & (code == value)
         slope, _ = dm.least_squares_gain(vin[chosen], vout[chosen])
         gains.append(20 * math.log10(slope))
         progress(f"code {value}: {chosen.sum()} samples, {gains[-1]:.4f} dB")
@@ -83,7 +115,8 @@ def bench_gain_step(table, skip):
     figure("step_db", gains[1] - gains[0])
 
 
-def longest_pulse(table, high):
+def stretched_pulses(table, high):
+    """CLK pulses at the given level that last at least twice as long as the shortest."""
     level = clock_level(table)
     time, clock = table["time"], table["v(clk)"]
     rises = dm.crossings(time, clock, level, rising=True)
@@ -92,26 +125,51 @@ def longest_pulse(table, high):
     pulses = [(start, ends[ends > start][0]) for start in starts if np.any(ends > start)]
     if not pulses:
         raise dm.MeasureError("no complete CLK pulse")
-    return max(pulses, key=lambda pulse: pulse[1] - pulse[0])
+    lengths = np.array([end - start for start, end in pulses])
+    stretched = [pulse for pulse, length in zip(pulses, lengths) if length >= 2 * lengths.min()]
+    if not stretched:
+        raise dm.MeasureError(f"no stretched CLK {'high' if high else 'low'} pulse")
+    return stretched
+
+
+def hold_settling(time, signal, holds, band, name, full_step):
+    """Settling time of each held step by sign, one positive and one negative."""
+    times = {}
+    for start, end in holds:
+        final = dm.sample(time, signal, end - 1e-9)[0]
+        if abs(final) < 0.8 * full_step:
+            raise dm.MeasureError(f"{name} hold from {start * 1e9:.1f} ns ends at {final:.4f} V, "
+                                  f"below 80% of the {full_step:.4f} V step")
+        sign = "pos" if final > 0 else "neg"
+        if sign in times:
+            raise dm.MeasureError(f"two {name} holds end {'above' if final > 0 else 'below'} zero")
+        times[sign] = dm.settling_time(time, signal, start, end - 1e-9, band)
+        progress(f"{name} hold from {start * 1e9:.1f} ns, final {final:.4f} V, "
+                 f"settled in {times[sign] * 1e9:.1f} ns")
+    if set(times) != {"pos", "neg"}:
+        raise dm.MeasureError(f"{name} holds cover one sign only")
+    return times
 
 
 def bench_settling(table, skip):
     time = table["time"]
     band = SETTLE_FRACTION * FULL_SCALE_PP
-    rise, fall = longest_pulse(table, high=True)
-    fine_out = table["v(outp)"] - table["v(outn)"]
-    fine = dm.settling_time(time, fine_out, rise, fall - 1e-9, band)
-    final = dm.sample(time, fine_out, fall - 1e-9)[0]
-    progress(f"fine hold from {rise * 1e9:.1f} ns, final {final:.4f} V, settled in {fine * 1e9:.1f} ns")
-
-    start, end = longest_pulse(table, high=False)
-    coarse_out = table["v(xdut.cop)"] - table["v(xdut.con)"]
     fine_gain = dm.nominal_gain(255) / 8
-    coarse = dm.settling_time(time, coarse_out, start, end - 1e-9, band / fine_gain)
-    progress(f"coarse hold from {start * 1e9:.1f} ns, settled in {coarse * 1e9:.1f} ns")
-    figure("t_fine_ns", fine * 1e9)
-    figure("t_coarse_ns", coarse * 1e9)
-    figure("t_settle_ns", max(fine, coarse) * 1e9)
+
+    # fine stage holds in CLK high, coarse stage in CLK low
+    fine_out = table["v(outp)"] - table["v(outn)"]
+    fine = hold_settling(time, fine_out, stretched_pulses(table, high=True), band, "fine",
+                         FULL_SCALE_PP / 2)
+    coarse_out = table["v(xdut.cop)"] - table["v(xdut.con)"]
+    coarse = hold_settling(time, coarse_out, stretched_pulses(table, high=False), band / fine_gain,
+                           "coarse", FULL_SCALE_PP / 2 / fine_gain)
+
+    for sign in ("pos", "neg"):
+        figure(f"t_fine_{sign}_ns", fine[sign] * 1e9)
+        figure(f"t_coarse_{sign}_ns", coarse[sign] * 1e9)
+    figure("t_fine_ns", max(fine.values()) * 1e9)
+    figure("t_coarse_ns", max(coarse.values()) * 1e9)
+    figure("t_settle_ns", max(*fine.values(), *coarse.values()) * 1e9)
 
 
 def bench_wakeup(table, skip):
@@ -120,12 +178,35 @@ def bench_wakeup(table, skip):
     releases = dm.crossings(time, table["v(pd)"], level, rising=False)
     if releases.size != 1:
         raise dm.MeasureError(f"expected one PD release, found {releases.size}")
+    release = releases[0]
     falls = dm.crossings(time, table["v(clk)"], level, rising=False)
-    falls = falls[falls > releases[0]]
-    vout = dm.sample(time, table["v(outp)"] - table["v(outn)"], falls - 1e-9)
-    wake = dm.wake_time(falls - 1e-9, vout, releases[0], WAKE_TOLERANCE)
-    progress(f"{falls.size} samples after release, final {vout[-1]:.4f} V")
+    reads = falls[falls > release] - 1e-9
+    vout = dm.sample(time, table["v(outp)"] - table["v(outn)"], reads)
+    wake = dm.wake_time(reads, vout, release, WAKE_TOLERANCE)
+    final = vout[-1]
+    progress(f"{reads.size} samples after release, final {final:.5f} V, "
+             f"last two {abs(vout[-1] - vout[-2]) / abs(final) * 100:.4f}% apart")
+
+    # READY rises once after the release and stays high
+    ready = table["v(ready)"]
+    if dm.sample(time, ready, release)[0] > level:
+        raise dm.MeasureError("READY high at the PD release")
+    rises = dm.crossings(time, ready, level, rising=True)
+    rises = rises[rises > release]
+    ready_falls = dm.crossings(time, ready, level, rising=False)
+    ready_falls = ready_falls[ready_falls > release]
+    if rises.size != 1 or ready_falls.size:
+        raise dm.MeasureError(f"READY rose {rises.size} times and fell {ready_falls.size} times "
+                              "after the release, expected one rise")
+    after = reads > rises[0]
+    if not np.any(after):
+        raise dm.MeasureError("no output sample after READY rises")
+    error = dm.worst_error(vout[after], final)
+    progress(f"READY {(rises[0] - release) * 1e6:.3f} us after release, "
+             f"{after.sum()} samples after it, worst {error * 100:.4f}%")
     figure("t_wake_us", wake * 1e6)
+    figure("t_ready_us", (rises[0] - release) * 1e6)
+    figure("ready_err_pct", error * 100)
 
 
 def bench_thd(table, skip, cycles):
