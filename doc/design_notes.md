@@ -104,13 +104,20 @@ the output of the first latch, couples into its held state; which of the two run
 settled here. The decks that change the word keep reltol 1e-4.
 
 ### Gain step at ngspice's default tolerance
-The gain_step deck holds each word for two samples before it changes, and it measures only the
-last sample of each code, so the kick that the change leaves has settled out by then. At
-reltol 1e-3 the step from 191 to 192 at tt read 0.101634 dB against 0.101641 dB at 1e-4, in
-88.6 s of CPU against 156 s (`signoff sim signoff/doolga.toml gain_step --corner tt`, extracted
-array). At ss_cold the three steps read 0.10364, 0.09528 and 0.08429 dB, and at ff_hot 0.10615,
-0.10456 and 0.10139 dB, at 1.53 CPU minutes a run. The deck now runs at ngspice's default
-tolerance, which takes about 18 CPU minutes off CI.
+The gain_step deck fits the gain of each code to both of its samples. The word used to change 0.5 ns
+after a CLK rise, inside the fine hold whose output was read as the second code-1 sample, so a kick
+from the change went into the code-1 fit. At reltol 1e-3 the step from 191 to 192 at tt read
+0.101634 dB against 0.101641 dB at 1e-4, in 88.6 s of CPU against 156 s (`signoff sim
+signoff/doolga.toml gain_step --corner tt`, extracted array). At ss_cold the three steps read
+0.10364, 0.09528 and 0.08429 dB, and at ff_hot 0.10615, 0.10456 and 0.10139 dB, at 1.53 CPU
+minutes a run. The deck runs at ngspice's default tolerance, which takes about 18 CPU minutes off CI.
+
+The word now changes 20 ns after the falling edge at 5 periods, once the last code-1 output has been
+read, and the measure leaves out every sample whose word moves between its latching CLK rise and its
+read. The sample taken at that edge is left out, so the deck runs one period longer (4.02 us). At tt the
+step from 191 to 192 read 0.10158 dB against 0.10164 dB with the old timing, in 104.4 s of CPU
+against 85.8 s, and the second 191 sample moved by 4e-7 relative (`signoff sim signoff/doolga.toml
+gain_step --corner tt --at code=192`, extracted array).
 
 ### Preset one period shorter
 Releasing PRE at 1.5 periods in place of 2.5 would have cut every whole-circuit run by one
