@@ -105,14 +105,21 @@ def plot_settling(path, corner, note, out):
     level = 0.5 * table["v(clk)"].max()
     rises = dm.crossings(time, table["v(clk)"], level, rising=True)
     falls = dm.crossings(time, table["v(clk)"], level, rising=False)
-    coarse_start = falls[np.argmax(np.diff(np.append(falls, time[-1])))]
-    fine_start = rises[rises > coarse_start][0]
+
+    # stretched holds: coarse in the long CLK lows, fine in the long highs
+    low = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
+    high = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    holds = []
+    for pulses, signal, name in ((low, coarse, "coarse output x fine gain"), (high, fine, "OUTP - OUTN")):
+        shortest = min(end - start for start, end in pulses)
+        holds += [(start, signal, name) for start, end in pulses if end - start >= 2 * shortest]
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
-    for start, signal, name in ((coarse_start, coarse, "coarse output x fine gain"), (fine_start, fine, "OUTP - OUTN")):
+    for start, signal, name in holds:
         window = (time >= start) & (time <= start + 400e-9)
         final = signal[window][-1]
         error = np.abs(signal[window] - final)
-        axes.semilogy((time[window] - start) * 1e9, np.maximum(error, 1e-7), lw=0.8, label=name)
+        label = f"{name}, {'+' if final > 0 else '-'}0.4 V"
+        axes.semilogy((time[window] - start) * 1e9, np.maximum(error, 1e-7), lw=0.8, label=label)
     axes.axhline(4e-4, color="k", lw=0.6, ls="--", label="0.05% of 0.8 V")
     axes.axvline(240, color="r", lw=0.6, ls=":", label="240 ns")
     axes.set_xlabel("time from the CLK edge that starts the hold (ns)")
