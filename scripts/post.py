@@ -67,7 +67,7 @@ def bench_gain_error(table, skip):
 
 
 def word_changes(table, start, end):
-    """True where any bit of G[7:0] crosses mid-supply between start and end."""
+    """True if any bit of G[7:0] crosses mid-supply between start and end."""
     level = clock_level(table)
     time = table["time"]
     for bit in range(8):
