@@ -19,10 +19,11 @@ all: check
 # drawn views, full sign-off of every configuration, then the project's own tests
 check: signoff test
 
-# fine array GDS from the kit's PCells and the gdstk script
+# array GDS from the kit's PCells and the gdstk scripts
 layout:
 	klayout -zz -r layout/pcells.py
 	$(LAYOUT_PYTHON) layout/fine_array.py
+	$(LAYOUT_PYTHON) layout/coarse_array.py
 
 # control logic through the kit's stock flow, then its routed cells as SPICE
 logic:

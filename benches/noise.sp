@@ -26,7 +26,14 @@ Vcode hi 0 {vddd}
 
 * signal path as in doolga_core
 xbias vdda 0 pd vbp vbpc vbn vbnc vcmi bias
-xcs vdda vddd 0 inp inn vcm vcmi csp csn cop con hi hi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b coarse_stage
+xcc vddd 0 hi hi ph1 ph1b ph1 ph1b ph2 ph2b
++ flip_one flip_one_b flip_spare flip_spare_b flip_two flip_two_b flip_four flip_four_b
++ short_one short_one_b short_spare short_spare_b short_two short_two_b short_four short_four_b
++ coarse_control
+xca vdda 0 inp inn cop con vcmi csp csn ph1 ph1b ph1
++ flip_one flip_one_b flip_spare flip_spare_b flip_two flip_two_b flip_four flip_four_b
++ short_one short_one_b short_spare short_spare_b short_two short_two_b short_four short_four_b
++ coarse_array
 xopc vdda 0 csn csp cop con vcm vbp vbpc vbn vbnc pre ph1 ph1b ph2 ph2b pd opamp_coarse
 xfc vddd 0 hi hi hi hi hi hi ph1 ph1b ph2 ph2b
 + sample_a sample_a_b hold_a hold_a_b
@@ -75,13 +82,13 @@ Ecmc cmc_set 0 vol='v(vbn) + (v(cop)+v(con))/2 - v(vcm)'
 Lcmc cmc_set xopc.cmfb 1e12
 Ecmf cmf_set 0 vol='v(vbn) + (v(outp)+v(outn))/2 - v(vcm)'
 Lcmf cmf_set xopf.cmfb 1e12
-Lspare vcm xcs.spare_p 1e12
-Ltwo vcm xcs.two_p 1e12
-Lfour vcm xcs.four_p 1e12
+Lspare vcm xca.spare_p 1e12
+Ltwo vcm xca.two_p 1e12
+Lfour vcm xca.four_p 1e12
 
 * latch states for code 255, which a closed latch can't take from DC alone
-Lcode7 vddd xcs.code7 1e12
-Lcode6 vddd xcs.code6 1e12
+Lcode7 vddd xcc.code7 1e12
+Lcode6 vddd xcc.code6 1e12
 Lcode0 vddd xfc.code0 1e12
 Lcode1 vddd xfc.code1 1e12
 Lcode2 vddd xfc.code2 1e12
@@ -97,7 +104,7 @@ set num_threads=1
 alterparam clkhigh=0
 reset
 op
-let code_p2 = (v(xcs.code7) gt 0.5*v(vddd)) + (v(xcs.code6) gt 0.5*v(vddd)) + (v(xfc.code0) gt 0.5*v(vddd))
+let code_p2 = (v(xcc.code7) gt 0.5*v(vddd)) + (v(xcc.code6) gt 0.5*v(vddd)) + (v(xfc.code0) gt 0.5*v(vddd))
 print code_p2 v(cop) v(con) v(csp) v(xopc.cmfb)
 set code_p2 = "$&code_p2"
 noise v(cop,con) vsp dec 10 1k 10g
@@ -107,7 +114,7 @@ set coarse_hold = "$&onoise_total"
 alterparam clkhigh=1
 reset
 op
-let code_p1 = (v(xcs.code7) gt 0.5*v(vddd)) + (v(xfc.code0) gt 0.5*v(vddd)) + (v(xfc.code5) gt 0.5*v(vddd))
+let code_p1 = (v(xcc.code7) gt 0.5*v(vddd)) + (v(xfc.code0) gt 0.5*v(vddd)) + (v(xfc.code5) gt 0.5*v(vddd))
 print code_p1 v(outp) v(outn) v(fsp) v(xopf.cmfb)
 set code_p1 = "$&code_p1"
 noise v(outp,outn) vsp dec 10 1k 10g

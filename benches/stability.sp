@@ -20,7 +20,7 @@ VP2 ph2 0 {vddd*p2}
 VP2B ph2b 0 {vddd*p1}
 
 * transmission gate
-* Switch sizes follow coarse_stage and fine_array, because the channel and junction
+* Switch sizes follow coarse_array and fine_array, because the channel and junction
 * capacitance of those switches loads the op-amp outputs.
 .subckt stability_switch a b on onb vdda vss wn=2u fingers=1
 XMN a on b vss sg13_lv_nmos w={wn} l=0.13u ng={fingers}

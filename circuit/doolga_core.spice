@@ -7,7 +7,14 @@ xbias VDDA VSS PD vbp vbpc vbn vbnc vcmi bias
 xclk VDDD VSS CLK PD p1 p1b p1a p1ab p2 p2b p2a p2ab clkgen
 
 * coarse stage, samples in p1
-xcs VDDA VDDD VSS INP INN VCM vcmi csp csn cop con G7 G6 p1 p1b p1a p1ab p2 p2b p2a p2ab coarse_stage
+xcc VDDD VSS G7 G6 p1 p1b p1a p1ab p2 p2b
++ flip_one flip_one_b flip_spare flip_spare_b flip_two flip_two_b flip_four flip_four_b
++ short_one short_one_b short_spare short_spare_b short_two short_two_b short_four short_four_b
++ coarse_control
+xca VDDA VSS INP INN cop con vcmi csp csn p1 p1b p1a
++ flip_one flip_one_b flip_spare flip_spare_b flip_two flip_two_b flip_four flip_four_b
++ short_one short_one_b short_spare short_spare_b short_two short_two_b short_four short_four_b
++ coarse_array
 xopc VDDA VSS csn csp cop con VCM vbp vbpc vbn vbnc PRE p1 p1b p2 p2b PD opamp_coarse
 
 * fine stage, samples in p2
@@ -98,5 +105,22 @@ xw_hold5 hold5 VSS cparasitic c=20f
 xw_hold5_b hold5_b VSS cparasitic c=20f
 xw_sel5 sel5 VSS cparasitic c=20f
 xw_sel5_b sel5_b VSS cparasitic c=20f
+* Gate lines run from coarse_control to the coarse array's switch row.
+xw_flip_one flip_one VSS cparasitic c=20f
+xw_flip_one_b flip_one_b VSS cparasitic c=20f
+xw_flip_spare flip_spare VSS cparasitic c=20f
+xw_flip_spare_b flip_spare_b VSS cparasitic c=20f
+xw_flip_two flip_two VSS cparasitic c=20f
+xw_flip_two_b flip_two_b VSS cparasitic c=20f
+xw_flip_four flip_four VSS cparasitic c=20f
+xw_flip_four_b flip_four_b VSS cparasitic c=20f
+xw_short_one short_one VSS cparasitic c=20f
+xw_short_one_b short_one_b VSS cparasitic c=20f
+xw_short_spare short_spare VSS cparasitic c=20f
+xw_short_spare_b short_spare_b VSS cparasitic c=20f
+xw_short_two short_two VSS cparasitic c=20f
+xw_short_two_b short_two_b VSS cparasitic c=20f
+xw_short_four short_four VSS cparasitic c=20f
+xw_short_four_b short_four_b VSS cparasitic c=20f
 
 .ends doolga_core

@@ -9,7 +9,7 @@ import gdstk
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
-PCELLS = ROOT / "build" / "gds" / "fine_pcells.gds"
+PCELLS = ROOT / "build" / "gds" / "pcells.gds"
 OUTPUT = ROOT / "build" / "gds" / "fine_array.gds"
 
 

@@ -1,4 +1,4 @@
-# Kit devices for the fine array
+# Kit devices for the drawn arrays
 import os
 import pya
 
@@ -13,6 +13,14 @@ for count in units:
     fingers = max(1, count // 8)
     devices.append((f"nmos_{count}", "nmos", {"w": f"{0.3 * count:.1f}u", "l": "0.13u", "ng": str(fingers)}))
     devices.append((f"pmos_{count}", "pmos", {"w": f"{0.6 * count:.1f}u", "l": "0.13u", "ng": str(fingers)}))
+
+# Coarse array: one unit size, the reset, and fingers of at most 6 um (NMOS) and 12 um (PMOS)
+devices.append(("coarse_cmim", "cmim", {"w": "12.86u", "l": "12.86u"}))
+devices.append(("coarse_reset", "nmos", {"w": "6u", "l": "0.13u", "ng": "1"}))
+for width, fingers in [(2, 1), (4, 1), (6, 1), (8, 2), (12, 2), (16, 4), (24, 4)]:
+    devices.append((f"coarse_nmos_{width}u_{fingers}", "nmos", {"w": f"{width}u", "l": "0.13u", "ng": str(fingers)}))
+    devices.append((f"coarse_pmos_{2 * width}u_{fingers}", "pmos",
+                    {"w": f"{2 * width}u", "l": "0.13u", "ng": str(fingers)}))
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -29,5 +37,5 @@ for cell in list(layout.each_cell()):
         layout.delete_cell(cell.cell_index())
 
 os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/fine_pcells.gds")
-print("wrote build/gds/fine_pcells.gds")
+layout.write("build/gds/pcells.gds")
+print("wrote build/gds/pcells.gds")

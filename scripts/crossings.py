@@ -31,7 +31,7 @@ BENCHES = [
         "pm_coarse_deg": (60, None), "pm_fine_deg": (60, None),
         "pm_cm_coarse_deg": (45, None), "pm_cm_fine_deg": (45, None),
         "tail_headroom_coarse_v": (0.15, None), "tail_headroom_fine_v": (0.15, None)}),
-    ("coarse_stage", "blk_coarse_sample", {"sample_err_ppm": (-100, 100), "latch_ok": (1, None)}),
+    ("coarse_array, coarse_control", "blk_coarse_sample", {"sample_err_ppm": (-100, 100), "latch_ok": (1, None)}),
     ("fine_array, fine_control", "blk_fine_array_load", {}),
     ("signal path", "noise", {"vin_rms_uv": (None, 120)}),
 ]

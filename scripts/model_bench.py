@@ -217,6 +217,8 @@ COARSE_CLOCKS = {"P1": 0, "P1B": 1, "P1A": 0, "P1AB": 1, "P2": 1, "P2B": 0, "P2A
 
 
 def coarse_deck(high):
+    gates = " ".join(f"{kind}_{group}{suffix}" for kind in ("FLIP", "SHORT")
+                     for group in ("ONE", "SPARE", "TWO", "FOUR") for suffix in ("", "_B"))
     lines = [deck_head("Doolga model parameters: coarse stage transcapacitances")]
     lines += [
         "VDDA VDDA 0 {vdd}",
@@ -234,12 +236,13 @@ def coarse_deck(high):
     ]
     lines += [f"V{name} {name} 0 {high * level}" for name, level in COARSE_CLOCKS.items()]
     lines += [
-        "XCOARSE VDDA VDDD 0 INP INN VCM VCMI SP SN OUTP OUTN G7 G6 P1 P1B P1A P1AB P2 P2B P2A P2AB coarse_stage",
+        f"XCC VDDD 0 G7 G6 P1 P1B P1A P1AB P2 P2B {gates} coarse_control",
+        f"XCA VDDA 0 INP INN OUTP OUTN VCMI SP SN P1 P1B P1A {gates} coarse_array",
         "* The code latches are closed in p2, so each storage node is held through 1 kOhm.",
         "VSTORE7 store7 0 0",
         "VSTORE6 store6 0 0",
-        "RSTORE7 store7 xcoarse.xlatch7.store 1k",
-        "RSTORE6 store6 xcoarse.xlatch6.store 1k",
+        "RSTORE7 store7 xcc.xlatch7.store 1k",
+        "RSTORE6 store6 xcc.xlatch6.store 1k",
     ]
     control = [".control", "set num_threads=1", f"let omega = 2*pi*{AC_HZ}"]
     for code in (3, 2, 1, 0):
@@ -262,7 +265,7 @@ def coarse_parameters(figures):
     Code 3 flips group one, code 2 group two, code 1 group four and code 0 all four
     groups, so the spare unit is code 0 less the other three.
     """
-    get = lambda name: need(figures, name, "coarse_stage deck")  # noqa: E731
+    get = lambda name: need(figures, name, "coarse deck")  # noqa: E731
     params = {}
     for side, out, node in (("P", "outp", "sp"), ("N", "outn", "sn")):
         flip = {code: get(f"code{code}_{out}_{node}") for code in range(4)}

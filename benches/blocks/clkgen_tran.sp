@@ -35,7 +35,14 @@ Routp vcm outp 1k
 Routn vcm outn 1k
 Vg7 g7 0 0
 Vg6 g6 0 0
-Xcoarse vdda vddc 0 inp inn vcm vcmi sp sn outp outn g7 g6 p1 p1b p1a p1ab p2 p2b p2a p2ab coarse_stage
+Xcc vddc 0 g7 g6 p1 p1b p1a p1ab p2 p2b
++ flip_one flip_one_b flip_spare flip_spare_b flip_two flip_two_b flip_four flip_four_b
++ short_one short_one_b short_spare short_spare_b short_two short_two_b short_four short_four_b
++ coarse_control
+Xca vdda 0 inp inn outp outn vcmi sp sn p1 p1b p1a
++ flip_one flip_one_b flip_spare flip_spare_b flip_two flip_two_b flip_four flip_four_b
++ short_one short_one_b short_spare short_spare_b short_two short_two_b short_four short_four_b
++ coarse_array
 
 .control
 set num_threads=1

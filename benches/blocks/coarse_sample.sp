@@ -49,13 +49,20 @@ Vg6 g6_src 0 pwl(0 0 1.4u 0 1.401u {vddd})
 Rg7 g7_src g7 50
 Rg6 g6_src g6 50
 
-Xcoarse vdda vddc 0 inp inn vcm vcmi sp sn outp outn g7 g6 q1 q1b q1a q1ab q2 q2b q2a q2ab coarse_stage
+Xcc vddc 0 g7 g6 q1 q1b q1a q1ab q2 q2b
++ flip_one flip_one_b flip_spare flip_spare_b flip_two flip_two_b flip_four flip_four_b
++ short_one short_one_b short_spare short_spare_b short_two short_two_b short_four short_four_b
++ coarse_control
+Xca vdda 0 inp inn outp outn vcmi sp sn q1 q1b q1a
++ flip_one flip_one_b flip_spare flip_spare_b flip_two flip_two_b flip_four flip_four_b
++ short_one short_one_b short_spare short_spare_b short_two short_two_b short_four short_four_b
++ coarse_array
 
 .control
 set num_threads=1
-save p1 p1a p2 vddd vddc#branch inp_src inn_src sp sn xcoarse.four_p xcoarse.four_n xcoarse.one_p xcoarse.one_n xcoarse.flip_two
-save xcoarse.flip_one_b xcoarse.flip_spare_b xcoarse.flip_two_b xcoarse.flip_four_b xcoarse.flip_one xcoarse.flip_spare xcoarse.flip_four
-save xcoarse.short_one_b xcoarse.short_spare_b xcoarse.short_two_b xcoarse.short_one xcoarse.short_spare xcoarse.short_two
+save p1 p1a p2 vddd vddc#branch inp_src inn_src sp sn xca.four_p xca.four_n xca.one_p xca.one_n flip_two
+save flip_one_b flip_spare_b flip_two_b flip_four_b flip_one flip_spare flip_four
+save short_one_b short_spare_b short_two_b short_one short_spare short_two
 save vs1#branch vs2#branch vs3#branch vs4#branch vs5#branch vs6#branch vs7#branch vs8#branch
 tran 20p 2.06u
 let vtop = v(vddd)[length(v(vddd)) - 1]
@@ -70,8 +77,8 @@ if tend < 0
 end
 let tsample = tend - 0.3n
 let vin = v(inp_src) - v(inn_src)
-let held4 = v(xcoarse.four_p) - v(xcoarse.four_n) - v(sp) + v(sn)
-let held1 = v(xcoarse.one_p) - v(xcoarse.one_n) - v(sp) + v(sn)
+let held4 = v(xca.four_p) - v(xca.four_n) - v(sp) + v(sn)
+let held1 = v(xca.one_p) - v(xca.one_n) - v(sp) + v(sn)
 let vin_s = 0
 let held4_s = 0
 let held1_s = 0
@@ -115,8 +122,8 @@ meas tran q2ab integ vs8#branch from=$&t2a to=$&t2b
 * check the code holds through p2 and applies next
 let flip_low = -1
 let flip_next = -1
-meas tran flip_low min v(xcoarse.flip_two) from=1.35u to=1.54u
-meas tran flip_next find v(xcoarse.flip_two) at=2.0u
+meas tran flip_low min v(flip_two) from=1.35u to=1.54u
+meas tran flip_next find v(flip_two) at=2.0u
 let latch_ok = 0
 if flip_low > 0.9*vtop
   if flip_next < 0.1*vtop and flip_next > -0.5
@@ -132,7 +139,7 @@ let vhi = vtop*0.9
 let gmax = -1
 foreach g flip_one_b flip_spare_b flip_two_b flip_four_b
   let edge = -1
-  meas tran edge trig v(xcoarse.$g) val=$&vhi fall=1 td=0.7u targ v(xcoarse.$g) val=$&vlo fall=1 td=0.7u
+  meas tran edge trig v($g) val=$&vhi fall=1 td=0.7u targ v($g) val=$&vlo fall=1 td=0.7u
   if edge gt gmax
     let gmax = edge
   end
@@ -140,7 +147,7 @@ foreach g flip_one_b flip_spare_b flip_two_b flip_four_b
     let fails = fails + 1
   end
   let edge = -1
-  meas tran edge trig v(xcoarse.$g) val=$&vlo rise=1 td=0.7u targ v(xcoarse.$g) val=$&vhi rise=1 td=0.7u
+  meas tran edge trig v($g) val=$&vlo rise=1 td=0.7u targ v($g) val=$&vhi rise=1 td=0.7u
   if edge gt gmax
     let gmax = edge
   end
@@ -150,7 +157,7 @@ foreach g flip_one_b flip_spare_b flip_two_b flip_four_b
 end
 foreach g flip_one flip_spare flip_two flip_four
   let edge = -1
-  meas tran edge trig v(xcoarse.$g) val=$&vlo rise=1 td=0.7u targ v(xcoarse.$g) val=$&vhi rise=1 td=0.7u
+  meas tran edge trig v($g) val=$&vlo rise=1 td=0.7u targ v($g) val=$&vhi rise=1 td=0.7u
   if edge gt gmax
     let gmax = edge
   end
@@ -158,7 +165,7 @@ foreach g flip_one flip_spare flip_two flip_four
     let fails = fails + 1
   end
   let edge = -1
-  meas tran edge trig v(xcoarse.$g) val=$&vhi fall=1 td=0.7u targ v(xcoarse.$g) val=$&vlo fall=1 td=0.7u
+  meas tran edge trig v($g) val=$&vhi fall=1 td=0.7u targ v($g) val=$&vlo fall=1 td=0.7u
   if edge gt gmax
     let gmax = edge
   end
@@ -168,7 +175,7 @@ foreach g flip_one flip_spare flip_two flip_four
 end
 foreach g short_one_b short_spare_b short_two_b
   let edge = -1
-  meas tran edge trig v(xcoarse.$g) val=$&vhi fall=1 td=1.6u targ v(xcoarse.$g) val=$&vlo fall=1 td=1.6u
+  meas tran edge trig v($g) val=$&vhi fall=1 td=1.6u targ v($g) val=$&vlo fall=1 td=1.6u
   if edge gt gmax
     let gmax = edge
   end
@@ -178,7 +185,7 @@ foreach g short_one_b short_spare_b short_two_b
 end
 foreach g short_one short_spare short_two
   let edge = -1
-  meas tran edge trig v(xcoarse.$g) val=$&vlo rise=1 td=1.6u targ v(xcoarse.$g) val=$&vhi rise=1 td=1.6u
+  meas tran edge trig v($g) val=$&vlo rise=1 td=1.6u targ v($g) val=$&vhi rise=1 td=1.6u
   if edge gt gmax
     let gmax = edge
   end

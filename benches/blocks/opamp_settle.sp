@@ -19,7 +19,7 @@ VP1B ph1b 0 {vddd*p2}
 VP2 ph2 0 {vddd*p2}
 VP2B ph2b 0 {vddd*p1}
 
-* transmission gate, sized as in coarse_stage and fine_array
+* transmission gate, sized as in coarse_array and fine_array
 .subckt settle_switch a b on onb vdda vss wn=2u fingers=1
 XMN a on b vss sg13_lv_nmos w={wn} l=0.13u ng={fingers}
 XMP a onb b vdda sg13_lv_pmos w={2*wn} l=0.13u ng={fingers}
