@@ -251,19 +251,24 @@ def main():
         via(top, "Via3", tx, y)
         reach[net].append(tx)
 
-    # channel lines from their first drop to the pins on the right
+    # channel lines from their drops to a pin on the nearer end
+    # A gate line of the small groups would otherwise carry more wire than gate.
     right = max(row_end, span) + 2.0
+    left = -4.0
     for line, y in line_y.items():
         start = min(reach[line]) - 0.3
+        end = max(reach[line]) + 0.3
         if line in buses:
-            metal(top, "Metal3", start, y - 0.15, max(reach[line]) + 0.3, y + 0.15)
+            metal(top, "Metal3", start, y - 0.15, end, y + 0.15)
             name_net(top, "Metal3", line, start + 0.2, y)
+        elif line.startswith(("FLIP", "SHORT")) and sum(reach[line]) / len(reach[line]) < row_end / 2:
+            metal(top, "Metal3", left, y - 0.12, end, y + 0.12)
+            pin(top, "Metal3", line, left, y - 0.12, left + 1.0, y + 0.12)
         else:
             metal(top, "Metal3", start, y - 0.12, right, y + 0.12)
             pin(top, "Metal3", line, right - 1.0, y - 0.12, right, y + 0.12)
 
     # taps and rails
-    left = -4.0
     metal(top, "Metal1", left, base + PTAP_Y[0], right, base + PTAP_Y[1])
     metal(top, "Metal1", left, base + NTAP_Y[0], right, base + NTAP_Y[1])
     box(top, NWELL, left - 0.5, base + WELL[0], right + 0.5, base + WELL[1])

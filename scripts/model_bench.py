@@ -264,11 +264,15 @@ def coarse_parameters(figures):
 
     Code 3 flips group one, code 2 group two, code 1 group four and code 0 all four
     groups, so the spare unit is code 0 less the other three.
+
+    Each flip charge is the own summing node's less the other's. The shorted groups
+    float, and the driven output's wiring moves them and both summing nodes with
+    them alike, which the differential output of the stage cancels.
     """
     get = lambda name: need(figures, name, "coarse deck")  # noqa: E731
     params = {}
-    for side, out, node in (("P", "outp", "sp"), ("N", "outn", "sn")):
-        flip = {code: get(f"code{code}_{out}_{node}") for code in range(4)}
+    for side, out, node, other in (("P", "outp", "sp", "sn"), ("N", "outn", "sn", "sp")):
+        flip = {code: get(f"code{code}_{out}_{node}") - get(f"code{code}_{out}_{other}") for code in range(4)}
         params[f"C_COARSE_ONE_{side}"] = flip[3]
         params[f"C_COARSE_TWO_{side}"] = flip[2]
         params[f"C_COARSE_FOUR_{side}"] = flip[1]

@@ -59,8 +59,10 @@ def test_coarse_groups_from_codes():
     groups = {"one": 250.0, "spare": 251.0, "two": 500.0, "four": 1000.0}
     flips = {3: ["one"], 2: ["two"], 1: ["four"], 0: ["one", "spare", "two", "four"]}
     for code, names in flips.items():
-        for out, node in (("outp", "sp"), ("outn", "sn")):
-            figures[f"code{code}_{out}_{node}"] = sum(groups[name] for name in names)
+        for out, node, other in (("outp", "sp", "sn"), ("outn", "sn", "sp")):
+            floating = 20.0 if code else 0.2
+            figures[f"code{code}_{out}_{node}"] = sum(groups[name] for name in names) + floating
+            figures[f"code{code}_{out}_{other}"] = floating
     figures["code0_sp_sp"] = sum(groups.values()) + 20.0
     figures["code0_sn_sn"] = sum(groups.values()) + 21.0
     params = model_bench.coarse_parameters(figures)
