@@ -4,7 +4,7 @@
 * The input pair has its body on VDDA, which lifts its source node and leaves XM2 enough
 * VSD to drive the cascode gate at ss_hot.
 .subckt opamp_coarse_boostn VDDA VSS INM REF OUT VBP
-XMT bt VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=3  $ three source units, 8 uA, for a fast booster
+XMT bt VBP VDDA VDDA sg13_lv_pmos w=15u l=1u ng=3  $ three source units, 8 uA, for a fast booster
 XM1 bd REF bt VDDA sg13_lv_pmos w=6u l=1u ng=1  $ gm/ID 13 (doc/gmid), small gate on the fold node
 XM2 OUT INM bt VDDA sg13_lv_pmos w=6u l=1u ng=1  $ as XM1
 XM3 bd bd VSS VSS sg13_lv_nmos w=3u l=4u ng=1  $ gm/ID 10, long for output resistance
@@ -31,7 +31,10 @@ XMW sx PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ opens the booster in power-
 .subckt opamp_coarse_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC PD
 
 * input pair and tail
-XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=70  $ 70 source units, 183 uA
+* Each unit array is one device with a finger per unit, so that a mismatch sample
+* draws it once over its whole width. Copies made with m= would each take the
+* width and length draw of a single unit, which overstates the array's mismatch.
+XMT tail VBP VDDA VDDA sg13_lv_pmos w=350u l=1u ng=70  $ 70 source units, 183 uA
 XM1 xn INP tail tail sg13_lv_pmos w=100u l=0.2u ng=20  $ gm/ID 20 at 0.76 uA/um (doc/gmid), gm 1.55 mS
 XM2 xp INN tail tail sg13_lv_pmos w=100u l=0.2u ng=20  $ as XM1
 
@@ -40,10 +43,10 @@ XM2 xp INN tail tail sg13_lv_pmos w=100u l=0.2u ng=20  $ as XM1
 * gain low enough for the sampling phase, where the shorted outputs carry no load.
 * The sink unit is long and narrow (gm/ID 10, strong inversion), so that the sinks add
 * less noise than the input pair. It needs about 0.19 V of VDS, which VBNC gives.
-XMSP xp VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=37  $ 37 sink units, gm/ID 10 (doc/gmid)
-XMSN xn VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=37  $ as XMSP
-XMFP xp CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=12  $ 12 sink units under CMFB
-XMFN xn CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=12  $ as XMFP
+XMSP xp VBN VSS VSS sg13_lv_nmos w=37u l=2u ng=37  $ 37 sink units, gm/ID 10 (doc/gmid)
+XMSN xn VBN VSS VSS sg13_lv_nmos w=37u l=2u ng=37  $ as XMSP
+XMFP xp CMC VSS VSS sg13_lv_nmos w=12u l=2u ng=12  $ 12 sink units under CMFB
+XMFN xn CMC VSS VSS sg13_lv_nmos w=12u l=2u ng=12  $ as XMFP
 
 * boosted NMOS cascodes
 XMCP OUTP gp xp VSS sg13_lv_nmos w=45u l=0.5u ng=5  $ gm/ID 22 at 36 uA (doc/gmid), wide for swing
@@ -52,10 +55,10 @@ XBP VDDA VSS xp VBNC gp VBP opamp_coarse_boostn
 XBN VDDA VSS xn VBNC gn VBP opamp_coarse_boostn
 
 * PMOS sources and boosted cascodes
-XMTP yp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ 14 source units, 36 uA
-XMTN yn VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ as XMTP
-XMKP OUTP hp yp VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ gm/ID 18 (doc/gmid)
-XMKN OUTN hn yn VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=14  $ as XMKP
+XMTP yp VBP VDDA VDDA sg13_lv_pmos w=70u l=1u ng=14  $ 14 source units, 36 uA
+XMTN yn VBP VDDA VDDA sg13_lv_pmos w=70u l=1u ng=14  $ as XMTP
+XMKP OUTP hp yp VDDA sg13_lv_pmos w=70u l=0.5u ng=14  $ gm/ID 18 (doc/gmid)
+XMKN OUTN hn yn VDDA sg13_lv_pmos w=70u l=0.5u ng=14  $ as XMKP
 XQP VDDA VSS yp VBPC hp VBN pdb opamp_coarse_boostp
 XQN VDDA VSS yn VBPC hn VBN pdb opamp_coarse_boostp
 

@@ -31,17 +31,20 @@ XMW sx PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ opens the booster in power-
 .subckt opamp_fine_core VDDA VSS INP INN OUTP OUTN VCM VBP VBPC VBN VBNC PRE PS PSB PH PHB CMS CMC PD
 
 * input pair and tail
-XMT tail VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=14  $ 14 source units, 38 uA
+* Each unit array is one device with a finger per unit, so that a mismatch sample
+* draws it once over its whole width. Copies made with m= would each take the
+* width and length draw of a single unit, which overstates the array's mismatch.
+XMT tail VBP VDDA VDDA sg13_lv_pmos w=70u l=1u ng=14  $ 14 source units, 38 uA
 XM1 xn INP tail tail sg13_lv_pmos w=35u l=0.15u ng=7  $ gm/ID 22 at 0.54 uA/um (doc/gmid), gm 0.44 mS
 XM2 xp INN tail tail sg13_lv_pmos w=35u l=0.15u ng=7  $ as XM1
 
 * folding sinks
 * Only a quarter of each sink follows the CMFB node. This keeps the common-mode loop
 * gain low enough for the sampling phase, where the shorted outputs carry no load.
-XMSP xp VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10  $ 10 sink units, gm/ID 10 (doc/gmid)
-XMSN xn VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10  $ as XMSP
-XMFP xp CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=3  $ 3 sink units under CMFB
-XMFN xn CMC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=3  $ as XMFP
+XMSP xp VBN VSS VSS sg13_lv_nmos w=10u l=2u ng=10  $ 10 sink units, gm/ID 10 (doc/gmid)
+XMSN xn VBN VSS VSS sg13_lv_nmos w=10u l=2u ng=10  $ as XMSP
+XMFP xp CMC VSS VSS sg13_lv_nmos w=3u l=2u ng=3  $ 3 sink units under CMFB
+XMFN xn CMC VSS VSS sg13_lv_nmos w=3u l=2u ng=3  $ as XMFP
 
 * boosted NMOS cascodes
 XMCP OUTP gp xp VSS sg13_lv_nmos w=15u l=0.5u ng=2  $ gm/ID 22 at 13 uA (doc/gmid), wide for swing
@@ -50,10 +53,10 @@ XBP VDDA VSS xp VBNC gp VBP opamp_fine_boostn
 XBN VDDA VSS xn VBNC gn VBP opamp_fine_boostn
 
 * PMOS sources and boosted cascodes
-XMTP yp VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=5  $ 5 source units, 13 uA
-XMTN yn VBP VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 m=5  $ as XMTP
-XMKP OUTP hp yp VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=5  $ gm/ID 18 (doc/gmid)
-XMKN OUTN hn yn VDDA sg13_lv_pmos w=5u l=0.5u ng=1 m=5  $ as XMKP
+XMTP yp VBP VDDA VDDA sg13_lv_pmos w=25u l=1u ng=5  $ 5 source units, 13 uA
+XMTN yn VBP VDDA VDDA sg13_lv_pmos w=25u l=1u ng=5  $ as XMTP
+XMKP OUTP hp yp VDDA sg13_lv_pmos w=25u l=0.5u ng=5  $ gm/ID 18 (doc/gmid)
+XMKN OUTN hn yn VDDA sg13_lv_pmos w=25u l=0.5u ng=5  $ as XMKP
 XQP VDDA VSS yp VBPC hp VBN pdb opamp_fine_boostp
 XQN VDDA VSS yn VBPC hn VBN pdb opamp_fine_boostp
 

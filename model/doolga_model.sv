@@ -14,6 +14,8 @@ module doolga_model #(
   parameter real C_COARSE_FOUR_N = 1000.4,
   parameter real C_COARSE_SUM_P = 140.0,
   parameter real C_COARSE_SUM_N = 140.0,
+  // op-amp input on each summing node, fF
+  parameter real C_COARSE_IN = 0.0,
 
   // fine array, fF
   parameter real C_FINE_A_P = 1213.4,
@@ -41,6 +43,8 @@ module doolga_model #(
   parameter real C_FINE_SUM_P = 150.0,
   parameter real C_FINE_SUM_N = 150.0,
   parameter real C_FINE_SUM_PN = 0.0,
+  // op-amp input on each summing node, fF
+  parameter real C_FINE_IN = 0.0,
 
   // coarse op-amp
   // A_k is the incremental gain at a differential output of (k - 4) * 0.1 V.
@@ -173,8 +177,8 @@ module doolga_model #(
     // charge sampled on each summing node
     rhs_p = -(cp[0] + cp[1] + cp[2] + cp[3]) * vin_p;
     rhs_n = -(cn[0] + cn[1] + cn[2] + cn[3]) * vin_n;
-    a_p = C_COARSE_SUM_P;
-    a_n = C_COARSE_SUM_N;
+    a_p = C_COARSE_SUM_P + C_COARSE_IN;
+    a_n = C_COARSE_SUM_N + C_COARSE_IN;
     b_p = 0.0;
     b_n = 0.0;
 
@@ -216,10 +220,10 @@ module doolga_model #(
         + code[3] * C_FINE_X3_N + code[4] * C_FINE_X4_N + code[5] * C_FINE_X5_N;
     total_p = C_FINE_A_P + C_FINE_X0_P + C_FINE_X1_P + C_FINE_X2_P + C_FINE_X3_P + C_FINE_X4_P + C_FINE_X5_P
             + C_FINE_WIRE_IN_OWN_P + C_FINE_WIRE_IN_OTHER_P + C_FINE_WIRE_OUT_OWN_P + C_FINE_WIRE_OUT_OTHER_P
-            + C_FINE_SUM_P + C_FINE_SUM_PN;
+            + C_FINE_SUM_P + C_FINE_SUM_PN + C_FINE_IN;
     total_n = C_FINE_A_N + C_FINE_X0_N + C_FINE_X1_N + C_FINE_X2_N + C_FINE_X3_N + C_FINE_X4_N + C_FINE_X5_N
             + C_FINE_WIRE_IN_OWN_N + C_FINE_WIRE_IN_OTHER_N + C_FINE_WIRE_OUT_OWN_N + C_FINE_WIRE_OUT_OTHER_N
-            + C_FINE_SUM_N + C_FINE_SUM_PN;
+            + C_FINE_SUM_N + C_FINE_SUM_PN + C_FINE_IN;
     vop = vod / 2.0;
     von = -vod / 2.0;
 

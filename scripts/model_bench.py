@@ -17,7 +17,6 @@ import doolga_measure as dm  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 AC_HZ = 1e5
-VCMI = 0.3
 BITS = 6
 PERIOD = 500e-9
 FULL_SCALE = 0.36
@@ -131,19 +130,19 @@ def fine_levels(phase, mask, high):
     return levels
 
 
-def fine_deck(high):
+def fine_deck(high, vcmi):
     lines = [deck_head("Doolga model parameters: fine array transcapacitances")]
     lines += [
         "VDDA VDDA 0 {vdd}",
         "VCM VCM 0 {vdd/2}",
-        f"VCMI VCMI 0 {VCMI}",
+        f"VCMI VCMI 0 {vcmi}",
         "VP2A P2A 0 0",
         "VVIP VIP 0 dc {vdd/2} ac 0",
         "VVIN VIN 0 dc {vdd/2} ac 0",
         "VVOP VOP 0 dc {vdd/2} ac 0",
         "VVON VON 0 dc {vdd/2} ac 0",
-        f"VSP SP 0 dc {VCMI} ac 0",
-        f"VSN SN 0 dc {VCMI} ac 0",
+        f"VSP SP 0 dc {vcmi} ac 0",
+        f"VSN SN 0 dc {vcmi} ac 0",
     ]
     start = fine_levels("hold", 0, high)
     lines += [f"VG_{pin} {pin} 0 {start[pin]}" for pin in FINE_PINS]
@@ -216,19 +215,19 @@ def fine_parameters(figures):
 COARSE_CLOCKS = {"P1": 0, "P1B": 1, "P1A": 0, "P1AB": 1, "P2": 1, "P2B": 0, "P2A": 1, "P2AB": 0}
 
 
-def coarse_deck(high):
+def coarse_deck(high, vcmi):
     lines = [deck_head("Doolga model parameters: coarse stage transcapacitances")]
     lines += [
         "VDDA VDDA 0 {vdd}",
         "VDDD VDDD 0 {vddd}",
         "VCM VCM 0 {vdd/2}",
-        f"VCMI VCMI 0 {VCMI}",
+        f"VCMI VCMI 0 {vcmi}",
         "VINP INP 0 dc {vdd/2} ac 0",
         "VINN INN 0 dc {vdd/2} ac 0",
         "VOUTP OUTP 0 dc {vdd/2} ac 0",
         "VOUTN OUTN 0 dc {vdd/2} ac 0",
-        f"VSP SP 0 dc {VCMI} ac 0",
-        f"VSN SN 0 dc {VCMI} ac 0",
+        f"VSP SP 0 dc {vcmi} ac 0",
+        f"VSN SN 0 dc {vcmi} ac 0",
         "VG7 G7 0 0",
         "VG6 G6 0 0",
     ]
@@ -320,11 +319,142 @@ def opamp_parameters(work, figures, settle, load):
             params[f"TAU_{name.upper()}_NS"] = 0.0
             params[f"SLEW_{name.upper()}"] = 0.0
             continue
-        params[f"TAU_{name.upper()}_NS"] = need(settle, f"tau_{name}_ns", "opamp_settle deck")
+        params[f"TAU_{name.upper()}_NS"] = need(settle, f"tau_{name}_ns", "loops deck")
         # slew of the differential output: both outputs' full current into their loads
         current = min(abs(need(figures, f"i_slew_{name}_{side}_ua", "opamps deck")) for side in ("p", "n"))
         params[f"SLEW_{name.upper()}"] = 2.0 * current * 1e-6 / (load[name] * 1e-15) * 1e-6
     return params
+
+
+# loop time constants
+
+def loop_probe(label, plus, minus, amp_plus, amp_minus, source):
+    """Differential loop-break probe between a summing-node pair and its op-amp inputs."""
+    return [
+        f"VD{label}P {plus} {amp_minus} dc 0 ac {{{source}v}}",
+        f"VD{label}N {minus} {amp_plus} dc 0 ac {{-{source}v}}",
+        f"ID{label}P 0 {plus} dc 0 ac {{{source}i}}",
+        f"ID{label}N 0 {minus} dc 0 ac {{-{source}i}}",
+    ]
+
+
+def loop_servo(label, plus, minus, outp, outn, cmfb):
+    """DC servos of the floating summing and CMFB nodes, open above a few hertz."""
+    return [
+        f"E{label}SP {label}sd 0 vol='v(vcmi) + (v({outp})-v({outn}))/2'",
+        f"E{label}SN {label}nd 0 vol='v(vcmi) - (v({outp})-v({outn}))/2'",
+        f"L{label}SP {label}sd {plus} 1e12",
+        f"L{label}SN {label}nd {minus} 1e12",
+        f"E{label}CM {label}cd 0 vol='v(vbn) + (v({outp})+v({outn}))/2 - v(vcm)'",
+        f"L{label}CM {label}cd {cmfb} 1e12",
+    ]
+
+
+def loop_measure(label, source, plus, first, second):
+    """Control lines of the voltage and current probe runs and the loop gain's crossover."""
+    probe = f"vd{source}p"
+    lines = []
+    for kind in ("v", "i"):
+        lines += [f"alterparam {source}{kind}=1", "reset", "ac dec 30 1meg 1g", f"alterparam {source}{kind}=0"]
+    return lines + [
+        f"let t = -1/(1-1/(2*({first}.i({probe})*{second}.v({plus})-{first}.v({plus})*{second}.i({probe}))"
+        f"+{first}.v({plus})+{second}.i({probe})))",
+        "let tmag = mag(t)",
+        "let tph = 180/pi*cph(t)",
+        f"meas ac fc_{label} when tmag=1 fall=1",
+        f"meas ac ph_{label} find tph when tmag=1 fall=1",
+        f"let tau = 1e9/(2*pi*fc_{label})",
+        f"let pm = 180 + ph_{label}",
+        f'echo "tau_{label}_ns = $&tau"',
+        f'echo "pm_{label}_deg = $&pm"',
+    ]
+
+
+def loop_deck(high):
+    """Both op-amps in their hold phase on the project's own stages at their largest gain.
+
+    The coarse op-amp holds with one unit flipped (code 3) and the fine array
+    sampling its output at code 63. The fine op-amp holds with every Cx bit on the
+    opposite output and the next stage's 1 pF sampling its output.
+    """
+    lines = [deck_head("Doolga model parameters: op-amp loops on their own stages")]
+    lines += [
+        "* A 1 TOhm shunt on every node gives the shorted groups' floating plates a DC path,",
+        "* so the operating point converges by gmin stepping rather than source stepping.",
+        ".option rshunt=1e12",
+        ".param cv=0 ci=0 fv=0 fi=0",
+        "VDDA VDDA 0 {vdd}",
+        "VDDD VDDD 0 {vddd}",
+        "VPD pd 0 0",
+        "VPRE pre 0 0",
+        "VCMS vcms 0 {vdd/2}",
+        "RCM vcms vcm 500",
+        "CCM vcm 0 10p",
+        "Xbias VDDA 0 pd vbp vbpc vbn vbnc vcmi bias",
+        f"VHI hi 0 {high}",
+        "VLO lo 0 0",
+    ]
+
+    # coarse loop in p2 at code 3, loaded by the fine array sampling at code 63
+    lines += [f"VC{name} c{name.lower()} 0 {high * level}" for name, level in COARSE_CLOCKS.items()]
+    lines += [
+        "RINP vcm cinp 1k",
+        "RINN vcm cinn 1k",
+        "VG7 cg7 0 0",
+        "VG6 cg6 0 0",
+        "XCOARSE VDDA VDDD 0 cinp cinn vcm vcmi csp csn cop con cg7 cg6"
+        " cp1 cp1b cp1a cp1ab cp2 cp2b cp2a cp2ab coarse_stage",
+        "* The code latches are closed in p2, so each storage node is held through 1 kOhm.",
+        f"VSTORE7 store7 0 {high}",
+        f"VSTORE6 store6 0 {high}",
+        "RSTORE7 store7 xcoarse.xlatch7.store 1k",
+        "RSTORE6 store6 xcoarse.xlatch6.store 1k",
+    ]
+    lines += loop_probe("C", "csp", "csn", "camp", "camn", "c")
+    lines += ["Xopc VDDA 0 camp camn cop con vcm vbp vbpc vbn vbnc pre lo hi hi lo pd opamp_coarse"]
+    sample = fine_levels("sample", (1 << BITS) - 1, high)
+    lines += [f"VL_{pin} l_{pin.lower()} 0 {sample[pin]}" for pin in FINE_PINS]
+    lines += [
+        f"VLP2A l_p2a 0 {high}",
+        "XLOAD VDDA 0 cop con lvop lvon vcm vcmi lsp lsn l_p2a " + " ".join(f"l_{pin.lower()}" for pin in FINE_PINS)
+        + " fine_array",
+        "VLVOP lvop vcm 0",
+        "VLVON lvon vcm 0",
+    ]
+    lines += loop_servo("c", "csp", "csn", "cop", "con", "xopc.cmfb")
+
+    # fine loop in p1 at code 63, loaded by the next stage
+    hold = fine_levels("hold", (1 << BITS) - 1, high)
+    lines += [f"VF_{pin} f_{pin.lower()} 0 {hold[pin]}" for pin in FINE_PINS]
+    lines += [
+        "VFP2A f_p2a 0 0",
+        "XFINE VDDA 0 vcm vcm fop fon vcm vcmi fsp fsn f_p2a " + " ".join(f"f_{pin.lower()}" for pin in FINE_PINS)
+        + " fine_array",
+    ]
+    lines += loop_probe("F", "fsp", "fsn", "famp", "famn", "f")
+    lines += [
+        "Xopf VDDA 0 famp famn fop fon vcm vbp vbpc vbn vbnc pre lo hi hi lo pd opamp_fine",
+        "* next stage as in the bench harness, sampling in p1",
+        "XSNP fop hi adp 0 sg13_lv_nmos w=4u l=0.13u",
+        "XSPP fop lo adp VDDA sg13_lv_pmos w=8u l=0.13u",
+        "XSNN fon hi adn 0 sg13_lv_nmos w=4u l=0.13u",
+        "XSPN fon lo adn VDDA sg13_lv_pmos w=8u l=0.13u",
+        "XCADP adp 0 cap_cmim w=25.7u l=25.7u",
+        "XCADN adn 0 cap_cmim w=25.7u l=25.7u",
+    ]
+    lines += loop_servo("f", "fsp", "fsn", "fop", "fon", "xopf.cmfb")
+    lines += [
+        ".nodeset v(xbias.ng)=0.3 v(xbias.pg)=0.75",
+        ".nodeset v(vbn)=0.28 v(vbnc)=0.18 v(vbp)={vdd-0.45} v(vbpc)={vdd-0.17} v(vcmi)={vdd/2-0.1}",
+        ".nodeset v(cop)={vdd/2} v(con)={vdd/2} v(fop)={vdd/2} v(fon)={vdd/2}",
+    ]
+
+    # The time constant is 1/(2 pi fc), which holds while the margin is near 90 degrees.
+    control = [".control", "set num_threads=1"]
+    control += loop_measure("coarse", "c", "csp", "ac1", "ac2")
+    control += loop_measure("fine", "f", "fsp", "ac3", "ac4")
+    control += [".endc", ".end", ""]
+    return "\n".join(lines + control)
 
 
 # transistor run
@@ -463,19 +593,22 @@ def code_errors(samples):
 # block runs
 
 def block_parameters(work, vdd, high, timing):
-    fine = fine_parameters(ngspice(work, "fine_array", fine_deck(high)))
-    coarse = coarse_parameters(ngspice(work, "coarse_stage", coarse_deck(high)))
+    # The stages' summing nodes are held at the bias block's own VCMI.
     opamps = ngspice(work, "opamps", opamp_deck())
+    vcmi = need(opamps, "vcmi", "opamps deck")
+    fine = fine_parameters(ngspice(work, "fine_array", fine_deck(high, vcmi)))
+    coarse = coarse_parameters(ngspice(work, "coarse_stage", coarse_deck(high, vcmi)))
+    inputs = {f"C_{name.upper()}_IN": need(opamps, f"cin_{name}_ff", "opamps deck") for name in ("coarse", "fine")}
     settle = None
     if timing:
-        settle = ngspice(work, "opamp_settle", block_deck("blocks/opamp_settle.sp", "Doolga model parameters: op-amp loops"))
+        settle = ngspice(work, "loops", loop_deck(high))
     # op-amp loads for the slew rate: the fine array sampling at code 63 on the
     # coarse op-amp, and the next stage with Ca and Cx on the fine op-amp
     load = {
         "coarse": fine["_sample_load_P"],
         "fine": NEXT_STAGE_FF + fine["C_FINE_A_P"] + sum(fine[f"C_FINE_X{bit}_P"] for bit in range(BITS)),
     }
-    params = {**fine, **coarse, **opamp_parameters(work, opamps, settle, load)}
+    params = {**fine, **coarse, **inputs, **opamp_parameters(work, opamps, settle, load)}
 
     # bias start-up after PD
     if timing:
