@@ -1,7 +1,7 @@
-Fine array charge ratio
+Fine array bit ratio
 
-.param code=63
-.param step=0.1
+.param code=32
+.param hold=0
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -14,54 +14,57 @@ VDDA VDDA 0 {vdd}
 VCM VCM 0 {vdd/2}
 VCMI VCMI 0 0.3
 VP2A P2A 0 0
-VSP SP 0 0.3
-VSN SN 0 0.3
+VSP SP 0 dc 0.3 ac 0
+VSN SN 0 dc 0.3 ac 0
+VCODE code_level 0 {code}
 
-* A step on the inputs while sampling, then opposite steps on the outputs while holding
-VIP VIP 0 PWL(0 {vdd/2} 40n {vdd/2} 41n {vdd/2+step})
-VIN VIN 0 PWL(0 {vdd/2} 40n {vdd/2} 41n {vdd/2+step})
-VOP VOP 0 PWL(0 {vdd/2} 140n {vdd/2} 141n {vdd/2+step})
-VON VON 0 PWL(0 {vdd/2} 140n {vdd/2} 141n {vdd/2-step})
+* opposite drives on the inputs while sampling, on the outputs while holding
+* A small-signal charge at 1 MHz leaves out the switches' settling and leakage,
+* which a transient charge integral over a clock phase picks up at the small bits.
+VIP VIP 0 dc {vdd/2} ac {0.5*(1-hold)}
+VIN VIN 0 dc {vdd/2} ac {-0.5*(1-hold)}
+VOP VOP 0 dc {vdd/2} ac {0.5*hold}
+VON VON 0 dc {vdd/2} ac {-0.5*hold}
 
-* sample up to 100 ns, hold from 102 ns
-VSA SAMPLEA 0 PWL(0 {vddd} 100n {vddd} 100.5n 0)
-VSAB SAMPLEA_B 0 PWL(0 0 100n 0 100.5n {vddd})
-VHA HOLDA 0 PWL(0 0 102n 0 102.5n {vddd})
-VHAB HOLDA_B 0 PWL(0 {vddd} 102n {vddd} 102.5n 0)
-VS0 SAMPLE0 0 PWL(0 {vddd*b0} 100n {vddd*b0} 100.5n 0)
-VS0B SAMPLE0_B 0 PWL(0 {vddd*(1-b0)} 100n {vddd*(1-b0)} 100.5n {vddd})
-VH0 HOLD0 0 PWL(0 0 102n 0 102.5n {vddd*b0})
-VH0B HOLD0_B 0 PWL(0 {vddd} 102n {vddd} 102.5n {vddd*(1-b0)})
+* gate levels of the sampling phase (hold=0) or the hold phase (hold=1)
+VSA SAMPLEA 0 {vddd*(1-hold)}
+VSAB SAMPLEA_B 0 {vddd*hold}
+VHA HOLDA 0 {vddd*hold}
+VHAB HOLDA_B 0 {vddd*(1-hold)}
+VS0 SAMPLE0 0 {vddd*b0*(1-hold)}
+VS0B SAMPLE0_B 0 {vddd*(1-b0*(1-hold))}
+VH0 HOLD0 0 {vddd*b0*hold}
+VH0B HOLD0_B 0 {vddd*(1-b0*hold)}
 VL0 SEL0 0 {vddd*b0}
 VL0B SEL0_B 0 {vddd*(1-b0)}
-VS1 SAMPLE1 0 PWL(0 {vddd*b1} 100n {vddd*b1} 100.5n 0)
-VS1B SAMPLE1_B 0 PWL(0 {vddd*(1-b1)} 100n {vddd*(1-b1)} 100.5n {vddd})
-VH1 HOLD1 0 PWL(0 0 102n 0 102.5n {vddd*b1})
-VH1B HOLD1_B 0 PWL(0 {vddd} 102n {vddd} 102.5n {vddd*(1-b1)})
+VS1 SAMPLE1 0 {vddd*b1*(1-hold)}
+VS1B SAMPLE1_B 0 {vddd*(1-b1*(1-hold))}
+VH1 HOLD1 0 {vddd*b1*hold}
+VH1B HOLD1_B 0 {vddd*(1-b1*hold)}
 VL1 SEL1 0 {vddd*b1}
 VL1B SEL1_B 0 {vddd*(1-b1)}
-VS2 SAMPLE2 0 PWL(0 {vddd*b2} 100n {vddd*b2} 100.5n 0)
-VS2B SAMPLE2_B 0 PWL(0 {vddd*(1-b2)} 100n {vddd*(1-b2)} 100.5n {vddd})
-VH2 HOLD2 0 PWL(0 0 102n 0 102.5n {vddd*b2})
-VH2B HOLD2_B 0 PWL(0 {vddd} 102n {vddd} 102.5n {vddd*(1-b2)})
+VS2 SAMPLE2 0 {vddd*b2*(1-hold)}
+VS2B SAMPLE2_B 0 {vddd*(1-b2*(1-hold))}
+VH2 HOLD2 0 {vddd*b2*hold}
+VH2B HOLD2_B 0 {vddd*(1-b2*hold)}
 VL2 SEL2 0 {vddd*b2}
 VL2B SEL2_B 0 {vddd*(1-b2)}
-VS3 SAMPLE3 0 PWL(0 {vddd*b3} 100n {vddd*b3} 100.5n 0)
-VS3B SAMPLE3_B 0 PWL(0 {vddd*(1-b3)} 100n {vddd*(1-b3)} 100.5n {vddd})
-VH3 HOLD3 0 PWL(0 0 102n 0 102.5n {vddd*b3})
-VH3B HOLD3_B 0 PWL(0 {vddd} 102n {vddd} 102.5n {vddd*(1-b3)})
+VS3 SAMPLE3 0 {vddd*b3*(1-hold)}
+VS3B SAMPLE3_B 0 {vddd*(1-b3*(1-hold))}
+VH3 HOLD3 0 {vddd*b3*hold}
+VH3B HOLD3_B 0 {vddd*(1-b3*hold)}
 VL3 SEL3 0 {vddd*b3}
 VL3B SEL3_B 0 {vddd*(1-b3)}
-VS4 SAMPLE4 0 PWL(0 {vddd*b4} 100n {vddd*b4} 100.5n 0)
-VS4B SAMPLE4_B 0 PWL(0 {vddd*(1-b4)} 100n {vddd*(1-b4)} 100.5n {vddd})
-VH4 HOLD4 0 PWL(0 0 102n 0 102.5n {vddd*b4})
-VH4B HOLD4_B 0 PWL(0 {vddd} 102n {vddd} 102.5n {vddd*(1-b4)})
+VS4 SAMPLE4 0 {vddd*b4*(1-hold)}
+VS4B SAMPLE4_B 0 {vddd*(1-b4*(1-hold))}
+VH4 HOLD4 0 {vddd*b4*hold}
+VH4B HOLD4_B 0 {vddd*(1-b4*hold)}
 VL4 SEL4 0 {vddd*b4}
 VL4B SEL4_B 0 {vddd*(1-b4)}
-VS5 SAMPLE5 0 PWL(0 {vddd*b5} 100n {vddd*b5} 100.5n 0)
-VS5B SAMPLE5_B 0 PWL(0 {vddd*(1-b5)} 100n {vddd*(1-b5)} 100.5n {vddd})
-VH5 HOLD5 0 PWL(0 0 102n 0 102.5n {vddd*b5})
-VH5B HOLD5_B 0 PWL(0 {vddd} 102n {vddd} 102.5n {vddd*(1-b5)})
+VS5 SAMPLE5 0 {vddd*b5*(1-hold)}
+VS5B SAMPLE5_B 0 {vddd*(1-b5*(1-hold))}
+VH5 HOLD5 0 {vddd*b5*hold}
+VH5B HOLD5_B 0 {vddd*(1-b5*hold)}
 VL5 SEL5 0 {vddd*b5}
 VL5B SEL5_B 0 {vddd*(1-b5)}
 
@@ -75,23 +78,36 @@ XDUT VDDA 0 VIP VIN VOP VON VCM VCMI SP SN P2A
 + SAMPLE5 SAMPLE5_B HOLD5 HOLD5_B SEL5 SEL5_B
 + fine_array
 
-.tran 0.05n 200n
-
-* charge into each summing node on each step
-.meas tran q_sample_p integ i(VSP) from=30n to=95n
-.meas tran q_sample_n integ i(VSN) from=30n to=95n
-.meas tran q_hold_p integ i(VSP) from=130n to=195n
-.meas tran q_hold_n integ i(VSN) from=130n to=195n
-.meas tran nominal param='(192+code)/(192-code)'
-.meas tran ratio_p param='q_sample_p/q_hold_p'
-.meas tran ratio_n param='-q_sample_n/q_hold_n'
-.meas tran err_p param='100*(ratio_p/nominal-1)'
-.meas tran err_n param='100*(ratio_n/nominal-1)'
-.meas tran err_pct param='abs(err_p) > abs(err_n) ? err_p : err_n'
-.meas tran ca_ff param='abs(q_sample_p+q_hold_p)/(2*step)*1e15'
-
 .control
 set num_threads=1
+let omega = 2*pi*1e6
+op
+let nominal = v(code_level)/192
+
+* charge into each held summing node, sampling then holding
+ac lin 1 1meg 1meg
+let q_sample_p = imag(i(vsp))/omega
+let q_sample_n = imag(i(vsn))/omega
+alterparam hold=1
+reset
+ac lin 1 1meg 1meg
+let q_hold_p = imag(i(vsp))/omega
+let q_hold_n = imag(i(vsn))/omega
+
+* Each side's charges are (Ca+Cx) and (Ca-Cx) times the drive, with one sign.
+let ratio_p = (ac1.q_sample_p-q_hold_p)/(ac1.q_sample_p+q_hold_p)
+let ratio_n = (ac1.q_sample_n-q_hold_n)/(ac1.q_sample_n+q_hold_n)
+let err_p = 100*(real(ratio_p)/op1.nominal-1)
+let err_n = 100*(real(ratio_n)/op1.nominal-1)
+let err_pct = err_p
+if abs(err_n) > abs(err_p)
+  let err_pct = err_n
+end
+let ca_ff = abs(real(ac1.q_sample_p+q_hold_p))*1e15
+echo "err_p = $&err_p"
+echo "err_n = $&err_n"
+echo "err_pct = $&err_pct"
+echo "ca_ff = $&ca_ff"
 .endc
 
 .end

@@ -58,7 +58,11 @@ HALF = 17
 SPLIT = HALF + 1
 RING_TOP = ROWS + 1
 RING_RIGHT = 2 * HALF + 2
+# The dummy rows sit 0.7 um further out, so that each column's summing-node strip can
+# cover the outer bottom-plate rim of rows 1 and 15 and keep 1.64 um from the dummies' strip.
+RING_GAP = 0.7
 GROUPS = ["A", "0", "1", "2", "3", "4", "5"]
+BUS_ROWS = (6, 8)
 UNITS = {"A": 192, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 32}
 
 
@@ -75,8 +79,13 @@ def place_units():
     partner = {site: (2 * centre[0] - site[0], 2 * centre[1] - site[1]) for site in pairs}
     sites = {centre: "0"}
 
+    # Keep the Cx bits off the rows that a TopMetal2 summing bus crosses (row 6 of
+    # each half, and row 8, which holds their partners), so that every unit of a
+    # bit sees the same summing-node metal above it.
+    bit_sites = [s for s in pairs if s[0] not in BUS_ROWS]
+
     # take the pair nearest the centre for bit 1
-    nearest = min(pairs, key=lambda s: (abs(s[0] - centre[0]) + abs(s[1] - centre[1]), s))
+    nearest = min(bit_sites, key=lambda s: (abs(s[0] - centre[0]) + abs(s[1] - centre[1]), s))
     chosen = {"1": [nearest]}
     free = [s for s in pairs if s != nearest]
 
@@ -90,7 +99,7 @@ def place_units():
                 if not placed:
                     return (-abs(site[0] - 3.5) - abs(site[1] - 4), site)
                 return (min(math.hypot(s[0] - u[0], s[1] - u[1]) for u in placed for s in (site, partner[site])), site)
-            best = max(free, key=spacing)
+            best = max((s for s in free if s[0] not in BUS_ROWS), key=spacing)
             chosen[group].append(best)
             free.remove(best)
     chosen["A"] = free
@@ -111,14 +120,37 @@ def place_units():
     return placement
 
 
+def row_y(i):
+    """Lower MIM edge of row i, with the dummy rows moved out by RING_GAP."""
+    return i * PITCH + (RING_GAP if i == RING_TOP else -RING_GAP if i == 0 else 0.0)
+
+
 def site_origin(i, j):
     """MIM corner of site (i, j); the units sit at i = 1..15, j = 1..17 and 19..35."""
-    return j * PITCH, i * PITCH
+    return j * PITCH, row_y(i)
 
 
-def track_x(j, slot):
-    """Centre of a bottom-plate track under column j."""
-    return j * PITCH - 0.25 + 0.45 * slot
+# Bottom-plate track offsets in a column, outside the summing-node strip first
+# A track under the strip couples to the summing node through every plate gap it
+# passes, which adds to its group's Cx. The strip covers 0.18 to 1.82 um, so the
+# bits take the four offsets beside it, and Ca goes under it
+# where a column holds four bits.
+OUTSIDE_SLOTS = (-0.45, 2.45, -0.04, 2.04)
+INSIDE_SLOTS = (0.9, 0.45, 1.35)
+
+
+def track_slots(placement):
+    """x of each group's bottom-plate track in each column."""
+    groups = {}
+    for (i, j), (side, group) in placement.items():
+        groups.setdefault(j, set()).add(group)
+    priority = ["0", "1", "2", "3", "4", "5", "A"]
+    slots = {}
+    for j, present in groups.items():
+        offsets = list(OUTSIDE_SLOTS) + list(INSIDE_SLOTS)
+        for group in (group for group in priority if group in present):
+            slots[(j, group)] = j * PITCH + offsets.pop(0)
+    return slots
 
 
 # Switch rows: NMOS fingers of 2.4 um at most and PMOS fingers twice as wide
@@ -218,11 +250,13 @@ def draw_row(cell, devices, switches, lane, x_start, x_end):
     return points
 
 
-def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_start, x_end):
+def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_start, x_end, spines, taps):
     """Bottom-plate buses, two switch rows and the channel between them.
 
     Local y rises toward the array. switches_* list the units of each switch,
     and nets gives for each row and switch its (signal, NMOS gate, PMOS gate, bus).
+    spines gives the x of the left spine of each line fed from there, and taps the
+    x of every array track that lands on each bus.
     """
     edge = gdstk.Cell(name)
     channel_top = -0.6
@@ -230,14 +264,6 @@ def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_star
     channel_bottom = channel_top - 0.5 * len(lines)
     row_b_base = channel_bottom - 0.6
     bus_y = {bus: ROW_HEIGHT + 1.2 + 0.9 * b for b, bus in enumerate(buses)}
-
-    # channel tracks
-    for line, y in track_y.items():
-        metal(edge, "Metal3", -14.0, y - 0.12, x_end, y + 0.12)
-
-    # bottom-plate buses
-    for bus, y in bus_y.items():
-        metal(edge, "Metal3", 0.0, y - 0.15, x_end - 2.0, y + 0.15)
 
     # row A above the channel, row B mirrored below it
     row_a = gdstk.Cell(name + "_row_a")
@@ -248,8 +274,14 @@ def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_star
     edge.add(gdstk.Reference(row_b, (0, row_b_base), x_reflection=True))
 
     # drop signals and gates into the channel, raise bottom plates to their buses
+    landings = {line: [] for line in lines}
+    risers = {bus: list(taps[bus]) for bus in buses}
     for points, row_nets, mirror in ((points_a, nets[0], False), (points_b, nets[1], True)):
         for (drop, gate_n, gate_p, riser), (signal, on, on_b, bus) in zip(points, row_nets):
+            landings[signal].append(drop)
+            landings[on].append(gate_n)
+            landings[on_b].append(gate_p)
+            risers[bus].append(riser)
             def row_y(y):
                 return row_b_base - y if mirror else y
             toward = 1 if mirror else -1
@@ -260,6 +292,20 @@ def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_star
             start = row_y(sum(NMOS_B) / 2 if mirror else sum(PMOS_B) / 2) - 0.15
             metal(edge, "Metal2", riser - 0.14, start, riser + 0.14, bus_y[bus] + 0.15)
             via(edge, "Via2", riser, bus_y[bus])
+
+    # end every track at its last landing
+    # Spine lines run from the spine to their last drop, port lines from their first
+    # drop to the port, and VCMI and P2A over the whole width to both resets.
+    for line, y in track_y.items():
+        if line in spines:
+            x0, x1 = spines[line] - 0.3, max(landings[line]) + 0.3
+        elif landings[line]:
+            x0, x1 = min(landings[line]) - 0.3, x_end
+        else:
+            x0, x1 = -14.0, x_end
+        metal(edge, "Metal3", x0, y - 0.12, x1, y + 0.12)
+    for bus, y in bus_y.items():
+        metal(edge, "Metal3", min(risers[bus]) - 0.3, y - 0.15, max(risers[bus]) + 0.3, y + 0.15)
     return edge, track_y, bus_y, row_b_base
 
 
@@ -276,6 +322,7 @@ def main():
     library = gdstk.Library("fine_array")
     top = gdstk.Cell("fine_array")
     placement = place_units()
+    slots = track_slots(placement)
     print(f"placed {len(placement)} units")
     unit = devices["cmim"]
 
@@ -286,30 +333,30 @@ def main():
             top.add(gdstk.Reference(unit, (x, y)))
             if (i, j) in placement:
                 side, group = placement[(i, j)]
-                via(top, "Via4", track_x(j, GROUPS.index(group)), y + 1.0)
+                via(top, "Via4", slots[(j, group)], y + 1.0)
 
     # dummy ring and middle column, both plates on VSS
-    right, upper = RING_RIGHT * PITCH + 2.6, RING_TOP * PITCH + 2.6
+    right, upper, lower = RING_RIGHT * PITCH + 2.6, row_y(RING_TOP) + 2.6, row_y(0) - 0.6
     for j in (0, SPLIT, RING_RIGHT):
-        metal(top, "Metal5", j * PITCH - 0.6, -0.6, j * PITCH + 2.6, upper)
-        metal(top, "TopMetal1", j * PITCH + 0.05, 0.05, j * PITCH + 1.95, RING_TOP * PITCH + 1.95)
+        metal(top, "Metal5", j * PITCH - 0.6, lower, j * PITCH + 2.6, upper)
+        metal(top, "TopMetal1", j * PITCH + 0.05, row_y(0) + 0.05, j * PITCH + 1.95, row_y(RING_TOP) + 1.95)
     for i in (0, RING_TOP):
-        metal(top, "Metal5", -0.6, i * PITCH - 0.6, right, i * PITCH + 2.6)
-        metal(top, "TopMetal1", 0.05, i * PITCH + 0.05, RING_RIGHT * PITCH + 1.95, i * PITCH + 1.95)
+        metal(top, "Metal5", -0.6, row_y(i) - 0.6, right, row_y(i) + 2.6)
+        metal(top, "TopMetal1", 0.05, row_y(i) + 0.05, RING_RIGHT * PITCH + 1.95, row_y(i) + 1.95)
 
     # tie the dummies to VSS at both ends
     for x, bar in ((-1.6, 1.0), (right + 1.0, RING_RIGHT * PITCH + 1.0)):
-        metal(top, "Metal5", x - 1.0, -0.6, x + 1.0, upper)
-        metal(top, "TopMetal1", min(x - 1.0, bar), 0.05, max(x + 1.0, bar), RING_TOP * PITCH + 1.95)
+        metal(top, "Metal5", x - 1.0, lower, x + 1.0, upper)
+        metal(top, "TopMetal1", min(x - 1.0, bar), row_y(0) + 0.05, max(x + 1.0, bar), row_y(RING_TOP) + 1.95)
         for i in range(RING_TOP + 1):
-            y = i * PITCH + 1.0
+            y = row_y(i) + 1.0
             via(top, "TopVia1", x, y)
             for name in ("Via4", "Via3", "Via2"):
                 via(top, name, x, y)
             for name in ("Metal4", "Metal3", "Metal2"):
                 metal(top, name, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
     for i in range(RING_TOP + 1):
-        y = i * PITCH + 1.0
+        y = row_y(i) + 1.0
         metal(top, "Metal2", -4.6, y - 0.15, -1.3, y + 0.15)
 
     # summing-node strips over each column, each half tied by its own TopMetal2 bus
@@ -318,7 +365,7 @@ def main():
     for j in list(range(1, SPLIT)) + list(range(SPLIT + 1, RING_RIGHT)):
         x, _ = site_origin(0, j)
         side = "P" if j < SPLIT else "N"
-        metal(top, "TopMetal1", x + 0.18, PITCH + 0.37, x + 1.82, ROWS * PITCH + 1.63)
+        metal(top, "TopMetal1", x + 0.18, row_y(1) - 0.6, x + 1.82, row_y(ROWS) + 2.6)
         metal(top, "TopMetal1", x + 0.05, sum_y[side] - 0.95, x + 1.95, sum_y[side] + 0.95)
         via(top, "TopVia2", x + 1.0, sum_y[side])
     metal(top, "TopMetal2", -14.0, sum_y["P"] - 1.0, (SPLIT - 1) * PITCH + 2.0, sum_y["P"] + 1.0)
@@ -350,21 +397,28 @@ def main():
                             ("VCM", f"SEL{bit}_B", f"SEL{bit}", f"BOTN{bit}")])
     bit_buses = [f"BOT{side}{bit}" for bit in range(6) for side in "PN"]
 
+    spine_x = {"VSS": -4.6, "VDDA": -5.4, "VIP": -6.2, "VIN": -7.0, "VOP": -7.8, "VON": -8.6}
+    taps = {}
+    for (j, group) in lowest:
+        side = "P" if j < SPLIT else "N"
+        taps.setdefault(f"BOT{side}{group}", []).append(slots[(j, group)])
     ca_edge, ca_tracks, ca_buses, ca_base = build_edge(
-        devices, "fine_array_ca", [192, 192], [192, 192], ca_nets, ["BOTPA", "BOTNA"], ca_lines, x_start, x_end)
+        devices, "fine_array_ca", [192, 192], [192, 192], ca_nets, ["BOTPA", "BOTNA"], ca_lines, x_start, x_end,
+        spine_x, taps)
     bit_edge, bit_tracks, bit_buses_y, bit_base = build_edge(
-        devices, "fine_array_bits", bit_switches, bit_switches, bit_nets, bit_buses, bit_lines, x_start, x_end)
+        devices, "fine_array_bits", bit_switches, bit_switches, bit_nets, bit_buses, bit_lines, x_start, x_end,
+        spine_x, taps)
 
     # Ca switches below the array, bit switches above it
-    ca_offset = -0.6 - 1.0 - max(ca_buses.values()) - 0.15
-    bit_offset = RING_TOP * PITCH + 2.6 + 1.0 + max(bit_buses_y.values()) + 0.15
+    ca_offset = lower - 1.0 - max(ca_buses.values()) - 0.15
+    bit_offset = upper + 1.0 + max(bit_buses_y.values()) + 0.15
     top.add(gdstk.Reference(ca_edge, (0, ca_offset)))
     top.add(gdstk.Reference(bit_edge, (0, bit_offset), x_reflection=True))
 
     # bottom-plate tracks down to the Ca buses and up to the bit buses
     for (j, group), rows in lowest.items():
         side = "P" if j < SPLIT else "N"
-        x = track_x(j, GROUPS.index(group))
+        x = slots[(j, group)]
         if group == "A":
             bus = ca_offset + ca_buses["BOT" + side + "A"]
             top_y = max(rows) * PITCH + 1.15
@@ -377,7 +431,6 @@ def main():
             via(top, "Via3", x, bus)
 
     # supply and shared signal spines on the left
-    spine_x = {"VSS": -4.6, "VDDA": -5.4, "VIP": -6.2, "VIN": -7.0, "VOP": -7.8, "VON": -8.6}
     low = ca_offset + ca_base - ROW_HEIGHT
     high = bit_offset - bit_base + ROW_HEIGHT
     for net, x in spine_x.items():
