@@ -58,9 +58,10 @@ in ``signoff/pending``.
        CMFB capacitors start about 0.45 V wrong after power-down. The
        outputs clip and the CMFB needs 5 to 9 us to recover, against 5 us.
      - major
-     - PRE input: in power-down and for four periods after release the
-       op-amp outputs are tied to VCM and every CMFB capacitor sits across
-       its refresh-phase nodes.
+     - PRE input: for four periods after release the op-amp outputs are
+       tied to VCM and every CMFB capacitor sits across its refresh-phase
+       nodes. In power-down the outputs float (case 10), so that no path
+       runs from VCM through the off output stages.
      - ``wakeup`` row at every corner, started from the power-down state,
        and the ``wakeup_rails`` project row at ss_cold, with both op-amps'
        outputs held at VSS and at VDDA until PD is released.

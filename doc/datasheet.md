@@ -235,8 +235,8 @@ each finger as a device, stays quick to simulate in every whole-circuit row.
 | charge ratio (Ca+Cx)/(Ca-Cx) minus nominal, codes 1, 32, 63 | -0.108% worst (ss_cold, code 63) | same run, four corners |
 | summing-node parasitic, share of Ca | 101.4 fF, 8.35% at tt | `signoff sim signoff/doolga.toml blk_fine_array_load --corner tt` |
 
-The summing-node figure holds both summing nodes with one source and counts everything on them
-but the 255 units, including 58 fF from each top-plate strip to its Ca bottom plates. The
+The summing-node figure holds the two summing nodes with two sources stepped together, so the
+coupling between SP and SN is not counted, and it counts everything else on them but the 255 units, including 58 fF from each top-plate strip to its Ca bottom plates. The
 charge-ratio bench holds the summing nodes with a source, steps the inputs in the sample phase
 and the outputs in opposite directions in the hold phase, and compares the two charges with
 (192+f)/(192-f).
