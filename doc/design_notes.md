@@ -336,6 +336,41 @@ VOP and 186 fF on VON, and 104 fF between the Ca and bit 5 bottom plates of each
 sit on opposite outputs in the hold phase. The settling row is still met, and no layout change
 was made for it; the figures at every corner are in the README.
 
+### Edge units lighter than the rest
+Each column's TopMetal1 summing-node strip ended over the top plates of rows 1 and 15, so the
+units of those rows had one bottom-plate rim under the strip and every other unit two. The rim
+coupling is about 0.16 fF, 2.5% of a unit, and the farthest-point placement put a larger share
+of the small bits there. The TopMetal2 bus of each half also crossed one row of units. The dummy
+rows now sit 0.7 um further out, so that every strip can run over the outer rims of rows 1 and
+15 and still keep 1.64 um from the dummies' TopMetal1 (TM1.b), and no Cx unit sits in the rows
+under the TopMetal2 buses or in their partner rows. The summing node then couples 0.31 to
+0.36 fF to each unit's own bottom plate, for every group (`scripts/parasitics.py` on the
+extracted array of `signoff sim signoff/fine_array.toml ratio --corner tt`). The channel tracks
+and bottom-plate buses also ran the full cell width past their last drop (up to 127 um of dead
+track beside gate lines); each now ends at its last landing.
+
+### Small bits heavier than nominal against Ca
+The bit-ratio row takes each Cx bit against Ca (codes 1, 2, 4, 8, 16, 32, within 0.2%), and
+misses at the two smallest bits. Three attempts are recorded here, each with the worst figure
+over the four corners (`signoff run signoff/fine_array.toml`, extracted array):
+
+1. Equal rim cover for every unit (the entry above), charges integrated over 54 ns windows:
+   +0.74% (bit 0) and +0.69% (bit 1) at tt, and 5.1% at bit 0 at ss_cold. With 225 ns windows
+   the ss_cold figure grew to 13.5%, so the long integral picked up the off switches' leakage
+   and the slow settling of the 0.3 um bit-0 switch. The bench now takes the charges as
+   small-signal transcapacitances at 1 MHz with opposite drives on VIP and VIN (sampling) and
+   on VOP and VON (holding), which holds neither error.
+2. Bottom-plate tracks moved beside the summing-node strip, where they see it through fewer
+   plate gaps (bits first, then Ca, bit 5 under the strip where a column holds four bits):
+   +0.47% (bit 0), +0.45% (bit 1), +0.27% (bit 5) at tt, -0.60% at bit 0 at ss_cold.
+3. Ca rather than bit 5 under the strip: +0.42% (bit 0), +0.57% (bit 1), +0.26% (bit 5) at tt,
+   -0.68% at bit 0 at ss_cold and +0.63% at bit 1 at ff_hot.
+
+An excess of 0.03 to 0.05 fF on the one- and two-unit bits is left, and bit 5 reads 0.26% high
+although its tracks are beside the strip, so the remaining term is not the track coupling alone.
+It was not run down further. The row stands in `signoff/pending` with its best figure. The old
+charge-ratio row, (Ca+Cx)/(Ca-Cx) at codes 1, 32 and 63, could not see a bit-0 error below 19%.
+
 ## Fine array control
 
 ### Power-down leakage of the gate drivers
@@ -423,6 +458,34 @@ opens a second device in the stack. The stacks are 1.5 times wider to keep the e
 stage draws 0.058 uA at ff_hot (`blk_clkgen_tran`, code 0, schematic), and the slowest gate
 edge is 0.27 ns at ss_cold (`blk_coarse_sample`, schematic).
 
+### End-row units lighter in the drawn coarse array
+In the first draft the TopMetal1 strips ended at the end units' rims, so the end-row units
+(the fours) lost fringe to the strip, 1.63 fF against 1.81 fF a unit, and the 4/2 pair ratio
+read -0.071% (`signoff sim signoff/coarse_array.toml ratio --corner tt`, extracted). The pitch
+went from 15.5 to 15.9 um, and each strip runs half a plate gap past the end rims. The 4/2 error
+is now 0.002%.
+
+### Common-mode charge of the floating groups
+Each side's own gain ratio read 0.8% off, with opposite signs on P and N. The shorted groups
+float during the flip, and the wiring of the flipped group and of the output couples into them,
+which puts the same charge on SP and SN. The stage's differential output cancels it. The ratio
+bench now drives both outputs in antiphase and judges the differential charge, and the group
+buses run in mirrored P/N order with the input and output lines kept away from them. The
+per-side error of 0.35% is printed and not judged.
+
+### Model's coarse groups from a single-ended drive
+The same floating charge went into the model's coarse groups through the parameter deck's
+single-ended drive: the spare came out at 179 fF and the one at 273 fF, and the model missed the
+transistors by 0.69 dB. Each flip charge is now the own summing node's less the other's, which
+gives 252.0, 252.1, 504.1 and 1008.1 fF a side and 0.0033 dB at tt (`signoff sim
+signoff/doolga.toml model --corner tt`, extracted arrays).
+
+### Gate edges slower with the drawn coarse array
+With the extracted array as load, the slowest coarse gate edge went from 0.19 to 0.40 ns at tt
+(`blk_coarse_sample`): the one and spare lines carry 14 to 26 fF of wire against 4 to 12 um of
+gate. Ending the lines at their near side cut the worst edge from 0.48 ns. The edges stay well
+inside the 1.5 ns non-overlap, and the drivers were left as they are.
+
 ## Model
 
 ### Op-amp swing not reached by the gain sweep
@@ -447,3 +510,16 @@ review, case 15). The fault moves one unit of bit 5 to Ca on both sides, as a sl
 32-unit group would. The model then gives -0.96 LSB at the step from 31 to 32 and +1.55 LSB at 63
 to 64 at tt (`signoff sim signoff/doolga.toml dnl --corner tt --samples 0` on a patched copy,
 extracted array), against 0.126 LSB on the clean array.
+
+### Model left out the op-amp inputs and ran on stand-in stages
+The model's summing nodes held only the arrays' own capacitance, although each op-amp input adds
+153 fF (coarse) and 40 fF (fine) at tt, and the model's time constants came from the stand-in
+stages of `blk_opamp_settle` (13.0 and 14.3 ns at tt) rather than the project's arrays. The
+parameter runs also held the summing nodes at 0.3 V rather than the bias block's VCMI. The model
+now adds C_COARSE_IN and C_FINE_IN from the op-amp deck's `.ac` run to each summing node, takes
+VCMI from the bias in the same run, and takes each loop's crossover from a deck of both op-amps
+on the drawn arrays (coarse in its hold at code 3 with the fine array sampling at code 63, fine in
+its hold at code 63 with the next stage's 1 pF). That gives 12.7 and 23.4 ns at tt. The loop deck
+first took 110 s, because its operating point needed source stepping: the shorted coarse groups'
+plates have no DC path. A 1 TOhm shunt on every node (`rshunt`) gives them one, and the deck takes
+35 s at the same figures (`signoff sim signoff/doolga.toml model --corner tt`).
