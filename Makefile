@@ -9,6 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
 ROUTED_LOGIC := build/flow/results/ihp-sg13g2/doolga_ctrl/base/6_final.v
+ROUTED_SPEF := build/flow/results/ihp-sg13g2/doolga_ctrl/base/6_final.spef
 LOGIC_PINS := clk rst_n pd gain[7:0] g_core[7:0] pd_core pre_core ready
 TYPICAL_BENCHES := function gain gain_step model settling power pd wakeup noise stability startup
 
@@ -24,10 +25,10 @@ layout:
 	klayout -zz -r layout/pcells.py
 	$(LAYOUT_PYTHON) layout/fine_array.py
 
-# control logic through the kit's stock flow, then its routed cells as SPICE
+# control logic through the kit's stock flow, then its routed cells and wire loads as SPICE
 logic:
 	$(PYTHON) flow/flow.py --work build/flow
-	$(PYTHON) scripts/logic_netlist.py $(ROUTED_LOGIC) --pins "$(LOGIC_PINS)" --out build/logic/doolga_ctrl.spice
+	$(PYTHON) scripts/logic_netlist.py $(ROUTED_LOGIC) --spef $(ROUTED_SPEF) --pins "$(LOGIC_PINS)" --out build/logic/doolga_ctrl.spice
 
 signoff: layout logic
 	@for config in $(CONFIGS); do \

@@ -6,5 +6,6 @@
 * preset pin, driven by hand from each deck
 Rpre pre_s pre 50
 .param preset_delay=0
+.param powered=0
 
 xdut vdda vddd 0 inp inn vcm_pin clk pd pre g7 g6 g5 g4 g3 g2 g1 g0 outp outn doolga_core

@@ -7,15 +7,16 @@
 * waveform (settling) or float in power-down (pd, wakeup) set 1e-4 again.
 .option klu reltol=1e-3
 
-* supplies ramped from zero, and a separate one for the bench's own load switches
-* Every transient starts from all nodes at zero (uic), because the clocked core
-* has no DC operating point, so the supplies ramp up as at power-on.
-Vdda vdda 0 dc {vdd} pwl(0 0 100n {vdd})
-Vddd vddd 0 dc {vddd} pwl(0 0 100n {vddd})
+* supplies, and a separate one for the bench's own load switches
+* The core decks start from all nodes at zero (uic), because the clocked core has
+* no DC operating point, so their supplies ramp up as at power-on (powered=0). The
+* macro decks start from the power-down operating point at full supply (powered=1).
+Vdda vdda 0 dc {vdd} pwl(0 {powered*vdd} 100n {vdd})
+Vddd vddd 0 dc {vddd} pwl(0 {powered*vddd} 100n {vddd})
 Vbench vdd_bench 0 {vdd}
 
 * common mode from the channel, 500 Ohm and 10 pF
-Vvcm vcm_s 0 dc {vdd/2} pwl(0 0 100n {vdd/2})
+Vvcm vcm_s 0 dc {vdd/2} pwl(0 {powered*vdd/2} 100n {vdd/2})
 Rvcm vcm_s vcm 500
 Cvcm vcm 0 10p
 

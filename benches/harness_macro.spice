@@ -5,7 +5,18 @@
 .include build/logic/doolga_ctrl.spice
 .include benches/harness_common.spice
 
-* reset held through the supply ramp, released before the first CLK rising edge
+* supplies at full level from the start, and their values for the decks' checks
+.param powered=1
+.csparam vdd={vdd}
+.csparam vddd={vddd}
+
+* In power-down the summing nodes, plates and outputs float on off devices, and at
+* ss_cold the power-down operating point came out singular. A 1 TOhm shunt on every
+* node gives them a level. It draws about a picoampere a node and discharges a 1 pF
+* plate with a time constant of 1 s.
+.option rshunt=1e12
+
+* reset held in the operating point, released before the first CLK rising edge
 Vrst rst_s 0 pwl(0 0 200n 0 201n {vddd})
 Rrst rst_s rst_n 50
 

@@ -1,29 +1,25 @@
 * Doolga power-down current
 
 .include benches/harness_macro.spice
-* In power-down the outputs and plates float, and at reltol 1e-3 KLU stopped at tt with a
-* timestep too small on VCM during the supply ramp, so this deck keeps the tighter tolerance.
-* With the logic in, KLU stopped the same way at ss_cold even at 1e-4, while ngspice's own
-* sparse solver passes, so this deck uses that.
-.option reltol=1e-4 sparse
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
 
-* clock keeps running, PD raised once the word is in the core
-* The logic registers the word only while it is awake, at the third CLK rising
-* edge, and fine_control takes it through its second latch in the p2 after that.
-* PD therefore stays low for 3.5 periods, and the logic's registers clear at once
-* when it rises. Code 0 is the reset word, so that run keeps PD high throughout.
+* clock keeps running, PD raised again once the word is in the core
+* Each run starts from the power-down operating point. The logic registers the
+* word only while it is awake, at the third CLK rising edge, and fine_control
+* takes it through its second latch in the p2 after that. PD is therefore released
+* for 3.5 periods, and the logic's registers clear at once when it rises. Code 0
+* is the reset word, so that run keeps PD high throughout.
 .param wake=1
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
-Vpd pd_s 0 pwl(0 {vddd*(1-wake)} {3.5*tper+20n} {vddd*(1-wake)} {3.5*tper+21n} {vddd})
+Vpd pd_s 0 pwl(0 {vddd} 1n {vddd} 2n {vddd*(1-wake)} {3.5*tper+20n} {vddd*(1-wake)} {3.5*tper+21n} {vddd})
 Bsp src_p 0 V = vdd/2 + 0.01
 Bsn src_n 0 V = vdd/2 - 0.01
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) i(vvcm_pin) v(xdut.g7) v(xdut.g0) v(xdut.pd_core) v(xdut.pre_core)
+save i(vdda) i(vddd) i(vvcm_pin) v(vcm) v(xdut.g7) v(xdut.g0) v(xdut.pd_core) v(xdut.pre_core)
 let worst = -1
 let worst_a = 0
 let worst_d = 0
@@ -46,7 +42,20 @@ foreach code 255 0
   end
   let stop = start + 1u
   reset
-  tran 0.5n $&stop 0 5n uic
+
+  * start from the power-down operating point
+  * ngspice falls back to a transient start when the operating point fails. That
+  * start is cut to 1 ps, which leaves the 5 ns VCM filter where the failed solution
+  * left it, and the run stops unless VCM and the logic's power-down outputs are right.
+  optran 0 1 1 1p 1p 0
+  let op_bad = 1
+  op
+  let op_bad = (abs(v(vcm) - vdd/2) gt 0.005*vdd) + (v(xdut.pd_core) lt 0.9*vddd) + (v(xdut.pre_core) lt 0.9*vddd)
+  if op_bad gt 0
+    echo "pd: code $code, no power-down operating point, no figures"
+    quit 1
+  end
+  tran 0.5n $&stop 0 5n
   meas tran bit7 find v(xdut.g7) at=$&start
   meas tran bit0 find v(xdut.g0) at=$&start
   let seen = (bit7 gt 0.5)*128 + (bit0 gt 0.5)

@@ -5,8 +5,9 @@
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
 
+* clock, and PD released from the operating point
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
-Vpd pd_s 0 0
+Vpd pd_s 0 pwl(0 {vddd} 1n {vddd} 2n 0)
 
 * full-scale staircase
 .param amp={0.36/gnom}
@@ -14,8 +15,20 @@ Vpd pd_s 0 0
 
 .control
 set num_threads=1
+* start from the power-down operating point
+* ngspice falls back to a transient start when the operating point fails. That
+* start is cut to 1 ps, which leaves the 5 ns VCM filter where the failed solution
+* left it, and the run stops unless VCM and the logic's power-down outputs are right.
+optran 0 1 1 1p 1p 0
+let op_bad = 1
+op
+let op_bad = (abs(v(vcm) - vdd/2) gt 0.005*vdd) + (v(xdut.pd_core) lt 0.9*vddd) + (v(xdut.pre_core) lt 0.9*vddd)
+if op_bad gt 0
+  echo "power: no power-down operating point, no figures"
+  quit 1
+end
 save i(vdda) i(vddd) v(vdda) v(vddd)
-tran 0.2n 5u 0 2n uic
+tran 0.2n 5u 0 2n
 * average over two whole periods after the preset, logic included
 let power_a = -i(vdda) * v(vdda) * 1e6
 let power_d = -i(vddd) * v(vddd) * 1e6

@@ -1,10 +1,6 @@
 * Doolga wake-up from power-down
 
 .include benches/harness_macro.spice
-* With the logic in, KLU at reltol 1e-3 stopped with a timestep too small during the
-* supply ramp at ss_cold, where the logic's flip-flops and the op-amps' power-on
-* nodes resolve together, and at the first gated clock edge at tt with rail=2.
-.option reltol=1e-4
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
@@ -26,7 +22,8 @@ Bsn src_n 0 V = vdd/2 - 0.5*amp
 
 * hold both op-amps' outputs at a rail until the release
 * A long power-down leaves the outputs wherever leakage takes them, so rail=1
-* holds them at VSS and rail=2 at VDDA. The switches open with PD.
+* holds them at VSS and rail=2 at VDDA, from the operating point on. The switches
+* open with PD.
 .param rail=0
 Vhold_vss gate_vss 0 pwl(0 {rail==1 ? vdd : 0} {trelease} {rail==1 ? vdd : 0} {trelease+1n} 0)
 Vhold_vdda gate_vdda_b 0 pwl(0 {rail==2 ? 0 : vdd} {trelease} {rail==2 ? 0 : vdd} {trelease+1n} {vdd})
@@ -39,13 +36,29 @@ xhh_con xdut.xcore.con gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
 xhh_outp outp gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
 xhh_outn outn gate_vdda_b vdda vdda sg13_lv_pmos w=8u l=0.13u
 
+* power-down operating point, checked ahead of the run
+* ngspice falls back to a transient start when the operating point fails. That
+* start is cut to 1 ps, which leaves the 5 ns VCM filter where the failed solution
+* left it, and the run stops unless VCM and the logic's power-down outputs are right.
+.control
+set num_threads=1
+optran 0 1 1 1p 1p 0
+let op_bad = 1
+op
+let op_bad = (abs(v(vcm) - vdd/2) gt 0.005*vdd) + (v(xdut.pd_core) lt 0.9*vddd) + (v(xdut.pre_core) lt 0.9*vddd)
+if op_bad gt 0
+  echo "wakeup: no power-down operating point, no figures"
+  quit 1
+end
+.endc
+
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn)
 * Runs to 5.77 us after the PD pin's release: the last sample, which the measure
 * takes as the final value, is 0.75 us after the 5 us limit, and a later sample
 * must be settled too.
-tran 0.2n 7.02u 0 2n uic
+tran 0.2n 7.02u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(pd) v(outp) v(outn)

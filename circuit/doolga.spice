@@ -12,7 +12,9 @@ xcore VDDA VDDD VSS INP INN VCM CLK pd_core pre_core g7 g6 g5 g4 g3 g2 g1 g0 OUT
 
 * estimated wire loads
 * The logic sits beside the clock generator, and its outputs run to the bias,
-* both op-amps, the coarse stage and fine_control.
+* both op-amps, the coarse stage and fine_control. These are the runs from the
+* logic's pins to the core. The routes inside the logic, up to its pins, come
+* with its routed netlist (build/logic/doolga_ctrl.spice, from the SPEF).
 xw_pd_core pd_core VSS cparasitic c=40f
 xw_pre_core pre_core VSS cparasitic c=40f
 xw_g7 g7 VSS cparasitic c=20f

@@ -197,6 +197,99 @@ def parse_module(text, top):
     return ports, instances, aliases
 
 
+def spef_unescape(name):
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+def read_spef(path):
+    """Total capacitance in farads of each net of a SPEF file, by its netlist name."""
+    if not os.path.isfile(path):
+        raise NetlistError(f"{path}: no such SPEF file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].startswith("*SPEF"):
+        raise NetlistError(f"{path}: not a SPEF file")
+    units = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}
+    unit = None
+    names = {}
+    totals = {}
+    section = None
+    net = None
+    counted = 0.0
+    for number, line in enumerate(lines, start=1):
+        words = line.split("//")[0].split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        key = words[0]
+        if key == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in units:
+                raise NetlistError(f"{where}: unreadable unit: {line.strip()}")
+            unit = number_of(words[1], where) * units[words[2].upper()]
+        elif key == "*NAME_MAP":
+            section = "map"
+        elif key in ("*PORTS", "*POWER_NETS", "*GROUND_NETS"):
+            section = None
+        elif key == "*D_NET":
+            if unit is None:
+                raise NetlistError(f"{where}: *D_NET ahead of *C_UNIT")
+            if net is not None or len(words) != 3:
+                raise NetlistError(f"{where}: unexpected *D_NET")
+            net = spef_unescape(names.get(words[1], words[1]))
+            if net in totals:
+                raise NetlistError(f"{where}: net {net} given twice")
+            totals[net] = number_of(words[2], where) * unit
+            counted = 0.0
+            section = "net"
+        elif key in ("*CONN", "*RES", "*INDUC"):
+            if net is None:
+                raise NetlistError(f"{where}: {key} outside a net")
+            section = key
+        elif key == "*CAP":
+            if net is None:
+                raise NetlistError(f"{where}: *CAP outside a net")
+            section = "cap"
+        elif key == "*END":
+            if net is None:
+                raise NetlistError(f"{where}: *END outside a net")
+            # The total is the sum of the net's capacitors, coupling ones included.
+            if section == "cap" or counted:
+                if abs(counted * unit - totals[net]) > 1e-3 * totals[net] + 1e-19:
+                    raise NetlistError(f"{where}: net {net} totals {totals[net]:.4g} F, "
+                                       f"its capacitors {counted * unit:.4g} F")
+            net = None
+            section = None
+        elif section == "map":
+            if len(words) != 2 or not re.fullmatch(r"\*\d+", key):
+                raise NetlistError(f"{where}: unreadable name map entry: {line.strip()}")
+            names[key] = words[1]
+        elif section == "cap":
+            if len(words) not in (3, 4):
+                raise NetlistError(f"{where}: unreadable capacitor: {line.strip()}")
+            counted += number_of(words[-1], where)
+        elif section in ("*CONN", "*RES", "*INDUC"):
+            continue
+        elif key.startswith("*") or section is None:
+            continue
+        else:
+            raise NetlistError(f"{where}: unexpected line: {line.strip()}")
+    if net is not None:
+        raise NetlistError(f"{path}: net {net} has no *END")
+    if not totals:
+        raise NetlistError(f"{path}: no nets")
+    return totals
+
+
+def number_of(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise NetlistError(f"{where}: {text} is not a number") from None
+    if not value >= 0:
+        raise NetlistError(f"{where}: {text} is not a capacitance")
+    return value
+
+
 def spice_name(net):
     return re.sub(r"[^A-Za-z0-9_]", "_", net.replace("[", "_").replace("]", ""))
 
@@ -215,8 +308,25 @@ def expand_pins(words):
     return pins
 
 
-def convert(verilog_path, cells_path, top, pin_order=None):
-    """Text of the SPICE subcircuit and the count of each kind of cell kept and dropped."""
+def wire_loads(spef, find, nodes):
+    """One grounded capacitor line for each routed net, from its SPEF total."""
+    loads = {}
+    for net, farads in sorted(spef.items()):
+        node = find(net)
+        if node in SUPPLIES:
+            continue
+        name = spice_name(node)
+        if name not in nodes:
+            raise NetlistError(f"SPEF net {net} is not in the netlist")
+        if name in loads:
+            raise NetlistError(f"SPEF nets {loads[name][0]} and {net} are one node {name}")
+        loads[name] = (net, farads)
+    lines = [f"Cw_{name} {name} VSS {farads * 1e15:.4f}f" for name, (_, farads) in sorted(loads.items())]
+    return lines, sum(farads for _, farads in loads.values())
+
+
+def convert(verilog_path, cells_path, top, pin_order=None, spef_path=None):
+    """Text of the SPICE subcircuit, the count of each kind of cell kept and dropped, and the wire load."""
     if not os.path.isfile(verilog_path):
         raise NetlistError(f"{verilog_path}: no such netlist")
     with open(verilog_path) as handle:
@@ -272,6 +382,13 @@ def convert(verilog_path, cells_path, top, pin_order=None):
         used[cell] = used.get(cell, 0) + 1
 
     pins = [spice_name(port) for port in ports]
+    wiring = []
+    total = 0.0
+    if spef_path is not None:
+        nodes = set(pins)
+        for line in lines:
+            nodes.update(line.split()[1:-1])
+        wiring, total = wire_loads(read_spef(spef_path), find, nodes)
     if any(pin in SUPPLIES for pin in pins):
         raise NetlistError("a port takes a supply's name")
     if pin_order is not None:
@@ -286,13 +403,16 @@ def convert(verilog_path, cells_path, top, pin_order=None):
     ]
     body = [f".subckt {top} {' '.join(SUPPLIES)} {' '.join(pins)}"]
     body += lines
+    if spef_path is not None:
+        body += ["", f"* routed wire loads from {os.path.basename(spef_path)}, pin capacitance left to the cells"]
+        body += wiring
     body += [f".ends {top}", ""]
     cells = []
     for cell in sorted(used):
         cells.append(f".subckt {cell} {' '.join(library[cell]['pins'])}")
         cells += library[cell]["body"]
         cells += [".ends", ""]
-    return "\n".join(header + body + cells), used, dropped
+    return "\n".join(header + body + cells), used, dropped, (len(wiring), total)
 
 
 def main(argv=None):
@@ -301,6 +421,7 @@ def main(argv=None):
     parser.add_argument("--top", default="doolga_ctrl")
     parser.add_argument("--cells", help="cell SPICE (default: the kit's under $PDK_ROOT)")
     parser.add_argument("--pins", help="subcircuit pin order after VDD VSS, buses as name[7:0]")
+    parser.add_argument("--spef", help="routed parasitics (6_final.spef), a grounded capacitor per net")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     cells = args.cells
@@ -312,7 +433,7 @@ def main(argv=None):
     progress(f"reading {args.verilog} and {cells}")
     try:
         order = expand_pins(args.pins.split()) if args.pins else None
-        text, used, dropped = convert(args.verilog, cells, args.top, order)
+        text, used, dropped, (wires, farads) = convert(args.verilog, cells, args.top, order, args.spef)
     except NetlistError as error:
         progress(f"logic_netlist: {error}")
         return 1
@@ -321,6 +442,8 @@ def main(argv=None):
         handle.write(text)
     progress(f"wrote {args.out}: {sum(used.values())} cells of {len(used)} kinds, "
              f"{sum(dropped.values())} without devices dropped")
+    if args.spef:
+        progress(f"wire loads on {wires} nets, {farads * 1e15:.1f} fF in all")
     return 0
 
 

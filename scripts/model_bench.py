@@ -335,41 +335,63 @@ def gain_sequence(codes):
     return sequence
 
 
+# Samples of the first word ahead of the compared ones, which let the output
+# settle from the logic's wake-up and preset.
+WARM_UP_SAMPLES = 2
+
+
 def transistor_deck(sequence):
-    """Whole circuit, one sample per word, input changed 1 ns after each falling edge."""
+    """Whole circuit through the routed logic, one sample per word after the warm-up samples.
+
+    The logic releases the preset 5.5 periods in, so the first sample is taken at the
+    sixth CLK falling edge. Each word is on the GAIN pins a quarter period ahead of the
+    CLK rising edge that registers it, half a period before its input is sampled.
+    """
     tper = PERIOD
-    word_time = lambda n: (n + 2) * tper + tper / 2 + 0.2e-9  # noqa: E731
-    input_time = lambda n: (n + 2) * tper + 1e-9  # noqa: E731
+    words = [sequence[0]] * WARM_UP_SAMPLES + list(sequence)
+    pin_time = lambda n: (n + 5) * tper + tper / 4  # noqa: E731
+    input_time = lambda n: (n + 5) * tper + 1e-9  # noqa: E731
     lines = [deck_head("Doolga model bench: whole circuit over the tested codes")]
     lines += [
-        ".include benches/harness.spice",
+        ".include benches/harness_macro.spice",
         "* the word changes every sample, which needs the project's tighter tolerance",
         ".option reltol=1e-4",
         f".param tper={tper}",
         "Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})",
-        "Vpd pd_s 0 0",
-        "Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)",
+        "Vpd pd_s 0 pwl(0 {vddd} 1n {vddd} 2n 0)",
     ]
     for bit in range(7, -1, -1):
-        points = [f"0 {{{sequence[0][0] >> bit & 1}*vddd}}"]
-        for n in range(1, len(sequence)):
-            before, after = sequence[n - 1][0] >> bit & 1, sequence[n][0] >> bit & 1
+        points = [f"0 {{{words[0][0] >> bit & 1}*vddd}}"]
+        for n in range(1, len(words)):
+            before, after = words[n - 1][0] >> bit & 1, words[n][0] >> bit & 1
             if before != after:
-                t = word_time(n)
+                t = pin_time(n)
                 points.append(f"{t:.6e} {{{before}*vddd}} {t + 1e-9:.6e} {{{after}*vddd}}")
         lines.append(f"Vg{bit} g{bit}_s 0 pwl(" + " ".join(points) + ")")
-    points = [f"0 {sequence[0][1]:.9e}"]
-    for n in range(1, len(sequence)):
+    points = [f"0 {words[0][1]:.9e}"]
+    for n in range(1, len(words)):
         t = input_time(n)
-        points.append(f"{t:.6e} {sequence[n - 1][1]:.9e} {t + 1e-9:.6e} {sequence[n][1]:.9e}")
+        points.append(f"{t:.6e} {words[n - 1][1]:.9e} {t + 1e-9:.6e} {words[n][1]:.9e}")
     lines.append("Vdiff vd 0 pwl(" + " ".join(points) + ")")
     lines += [
         "Bsp src_p 0 V = vdd/2 + 0.5*v(vd)",
         "Bsn src_n 0 V = vdd/2 - 0.5*v(vd)",
         ".control",
         "set num_threads=1",
+        "* start from the power-down operating point, and stop if it failed",
+        "* ngspice's transient fallback is cut to 1 ps, which leaves the 5 ns VCM filter",
+        "* where a failed solution left it.",
+        "optran 0 1 1 1p 1p 0",
+        "let op_bad = 1",
+        "op",
+        "let op_bad = (abs(v(vcm) - vdd/2) gt 0.005*vdd) + (v(xdut.pd_core) lt 0.9*vddd)"
+        " + (v(xdut.pre_core) lt 0.9*vddd)",
+        "if op_bad gt 0",
+        "  echo \"model: no power-down operating point\"",
+        "  quit 1",
+        "end",
         "save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)",
-        f"tran 0.2n {(len(sequence) + 3) * tper + 20e-9:.6e} 0 2n uic",
+        f"tran 0.2n {(len(words) + 6) * tper + 20e-9:.6e} 0 2n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)",
@@ -383,13 +405,18 @@ def transistor_deck(sequence):
 def transistor_samples(work, sequence):
     table = dm.load_table(os.path.join(work, "wave.dat"), ["time", "v(clk)"])
     level = 0.5 * float(os.environ.get("SIGNOFF_VDDD", table["v(clk)"].max()))
-    falls, vin, vout = dm.held_samples(table, level, skip=2)
-    if len(vin) < len(sequence):
-        raise BenchError(f"transistor run: {len(vin)} samples for {len(sequence)} words")
+    falls, vin, vout = dm.held_samples(table, level, skip=5)
+    words = [sequence[0]] * WARM_UP_SAMPLES + list(sequence)
+    if len(vin) < len(words):
+        raise BenchError(f"transistor run: {len(vin)} samples for {len(words)} words")
     samples = []
-    for n, (code, amp) in enumerate(sequence):
+    for n, (code, amp) in enumerate(words):
         if abs(vin[n] - amp) > 1e-3 * abs(amp) + 1e-6:
             raise BenchError(f"transistor run: sample {n} took {vin[n]:.6f} V, expected {amp:.6f} V")
+        if n < WARM_UP_SAMPLES:
+            progress(f"warm-up sample {n}: code {code}, gain {vout[n] / vin[n]:.6f} "
+                     f"against {dm.nominal_gain(code):.6f} nominal")
+            continue
         samples.append((code, vin[n], vout[n]))
     return samples
 
