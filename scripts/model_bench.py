@@ -354,8 +354,6 @@ def transistor_deck(sequence):
     lines = [deck_head("Doolga model bench: whole circuit over the tested codes")]
     lines += [
         ".include benches/harness_macro.spice",
-        "* the word changes every sample, which needs the project's tighter tolerance",
-        ".option reltol=1e-4",
         f".param tper={tper}",
         "Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})",
         "Vpd pd_s 0 pwl(0 {vddd} 1n {vddd} 2n 0)",

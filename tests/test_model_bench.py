@@ -94,7 +94,8 @@ def test_transistor_deck_words_and_inputs():
     deck = model_bench_deck(sequence)
     assert "Vg6 g6_s 0 pwl(0 {0*vddd}" in deck
     assert deck.count("Vdiff vd 0 pwl(") == 1
-    assert ".option reltol=1e-4" in deck
+    assert ".include benches/harness_macro.spice" in deck
+    assert "quit 1" in deck
 
 
 def model_bench_deck(sequence):

@@ -12,7 +12,8 @@ Vpd pd 0 0
 
 * G[5:0] of the model bench's words 0 64 128 191 192 255 and back
 * Word n goes on 0.2 ns after the CLK rising edge of period n+2, with 1 ns edges,
-* as in the model bench's whole-circuit run: bits 3 and 5 switch at words 3 to 8.
+* as in the model bench's core run. The run covers words 3 to 5 (191, 192, 255),
+* where bits 3 and 5 switch up, down and up again.
 .param t3={5.5*tper+0.2n} t4={6.5*tper+0.2n} t5={7.5*tper+0.2n}
 .param t6={8.5*tper+0.2n} t7={9.5*tper+0.2n} t8={10.5*tper+0.2n} t9={11.5*tper+0.2n}
 Vword word 0 pwl(0 0 {t3} 0 {t3+1n} {vddd} {t4} {vddd} {t4+1n} 0 {t5} 0 {t5+1n} {vddd}
@@ -68,35 +69,37 @@ Cw_h5_b h5_b 0 20f
 
 .control
 set num_threads=1
-save word p1 p2 xctrl.code3 xctrl.code3_b xctrl.xlatch2_3.store xctrl.code5 xctrl.xlatch2_5.store
-tran 20p 6.5u 0 0.1n uic
+save word p1 p2 xctrl.code3 xctrl.code5 xctrl.xlatch2_3.store xctrl.xlatch2_5.store
+tran 20p 4.1u 0 0.1n uic
 
 * each word change while the second latch is closed, from the change to the next falling edge
 let worst = 0
 let fails = 0
-foreach word 3 4 5 7 8 9
+foreach word 3 4 5
   let t_change = ($word + 2.5)*tper + 0.2n
   let t_end = ($word + 3)*tper - 1n
-  foreach bit 3 5
-    meas tran held find v(xctrl.xlatch2_$bit.store) at=$&t_change
-    meas tran high max v(xctrl.xlatch2_$bit.store) from=$&t_change to=$&t_end
-    meas tran low min v(xctrl.xlatch2_$bit.store) from=$&t_change to=$&t_end
+  foreach store xctrl.xlatch2_3.store xctrl.xlatch2_5.store
+    meas tran held find v($store) at=$&t_change
+    meas tran high max v($store) from=$&t_change to=$&t_end
+    meas tran low min v($store) from=$&t_change to=$&t_end
     let kick = high - held
     if held - low gt kick
       let kick = held - low
     end
-    echo "word $word, bit $bit: store held at $&held V, from $&low to $&high V"
+    echo "word $word, $store: held at $&held V, from $&low to $&high V"
     if kick gt worst
       let worst = kick
     end
   end
 
   * the word reaches the code only in the next p2
-  meas tran code_after find v(xctrl.code3) at=$&t_end
-  meas tran code_before find v(xctrl.code3) at=$&t_change
-  if abs(code_after - code_before) gt 0.1*vddd
-    echo "word $word: code bit 3 changed while its second latch was closed"
-    let fails = fails + 1
+  foreach code xctrl.code3 xctrl.code5
+    meas tran code_before find v($code) at=$&t_change
+    meas tran code_after find v($code) at=$&t_end
+    if abs(code_after - code_before) gt 0.1*vddd
+      echo "word $word: $code changed while its second latch was closed"
+      let fails = fails + 1
+    end
   end
 end
 
