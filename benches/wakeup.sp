@@ -7,11 +7,13 @@
 
 * clock runs throughout
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
-* PD pin released 0.5 ns after the rising edge at 2.5 periods
-* The figure counts from the PD pin, so it includes the logic's synchroniser,
-* which releases the core at the second CLK rising edge after the pin, nearly
-* two periods later. The preset then holds for four more periods.
-.param trelease={2.5*tper+0.5n}
+* PD pin released 0.5 ns after the first CLK rising edge
+* The run starts in the state that a long power-down leaves, so the pin is
+* released as soon as the reset is over. The figure counts from the PD pin, so it
+* includes the logic's synchroniser, which releases the core at the second CLK
+* rising edge after the pin, nearly two periods later. The preset then holds for
+* four more periods.
+.param trelease={0.5*tper+0.5n}
 Vpd pd_s 0 pwl(0 {vddd} {trelease} {vddd} {trelease+1n} 0)
 
 * constant input at 90% of the 0.8 Vpp output
@@ -58,7 +60,7 @@ save v(clk) v(pd) v(outp) v(outn)
 * Runs to 5.77 us after the PD pin's release: the last sample, which the measure
 * takes as the final value, is 0.75 us after the 5 us limit, and a later sample
 * must be settled too.
-tran 0.2n 7.02u 0 2n
+tran 0.2n 6.02u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(pd) v(outp) v(outn)
