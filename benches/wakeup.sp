@@ -57,9 +57,8 @@ end
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn) v(ready)
-* Runs to 5.77 us after the PD pin's release: the last sample, which the measure
-* takes as the final value, is 0.75 us after the 5 us limit, and a later sample
-* must be settled too.
+* The run ends 5.77 us after the PD pin's release. The measure takes the last read
+* as the final value only where the last two reads agree within a tenth of the band.
 tran 0.2n 6.02u 0 2n
 set wr_singlescale
 set wr_vecnames

@@ -4,8 +4,9 @@ Doolga design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they could
 show. A second reading of the plan and the specification added cases 7 to 9,
-and a reading of the first landed circuit and of the amended plan added
-cases 10 to 16.
+a reading of the first landed circuit and of the amended plan added
+cases 10 to 16, and a reading of the model, the logic, the drawn fine array
+and the plan for the drawn coarse array added cases 17 to 33.
 Each row gives the failing case, its severity, the fix and the test or run that
 covers it. Where no test covers a case yet, the row says so and the item stands
 in ``signoff/pending``.
@@ -189,3 +190,170 @@ in ``signoff/pending``.
        logic it reads 181.0 CPU minutes in 32 minutes, over the 160 and 30
        aimed at, and the item stands in ``signoff/pending`` with its three
        recorded attempts.
+   * - 17
+     - The wake-up measure took the last sample, 0.75 us after the 5 us limit,
+       as the final value. A 0.5% tail with a 5 us time constant reads 0.091%
+       at 4.75 us and 0.043% at 5.25 us against it, so the row passed at
+       4.75 us while the output was 0.5% off.
+     - major
+     - The last sample counts as the final value only where the last two
+       samples agree within a tenth of the band. Otherwise the measure fails.
+     - ``test_wake_time_rejects_a_slow_tail`` and the other wake-up tests in
+       ``tests/test_measure.py`` (0.05% and 0.2% cases); ``wakeup`` row.
+   * - 18
+     - READY rose 4.5 us after the PD pin while the output reached 0.1% at
+       4.25 us at ss_cold, half a period of margin on a figure read once a
+       period, and nothing compared them. The Icarus bench runs the model on
+       default parameters, so READY a period early would pass there.
+     - major
+     - The wakeup deck saves READY, and the measure prints the worst output
+       error over every read after READY rises (``ready_err_pct``).
+     - Project rows ``ready_settled`` (every corner) and
+       ``ready_settled_rails`` (both rail cases at ss_cold), at most 0.1%, on
+       the wakeup rows' own runs.
+   * - 19
+     - ``ready`` decoded three count flops that PD or RST_N clears together.
+       From 110 or 111 an uneven clear passes 100, and READY pulses while the
+       macro powers down. A run of the routed cells with PD raised at 110 and
+       111 showed no pulse at tt or ss_cold, so the hazard is structural.
+     - minor
+     - READY comes from its own flop, cleared with the count, whose D input
+       is ``count[2] & ~count[1]`` (states 101 and 100), so it still rises 7
+       periods after release. The routed netlist drives READY from that flop.
+     - ``logic_bench`` and ``logic_reset`` rows; the planted fault (READY one
+       state early) gives 68 failed checks; ``blk_logic`` (7.0 periods).
+   * - 20
+     - The model bench compared from the first sample after the preset, inside
+       the wake-up, so the start-up error entered the figure (0.02 dB at code 0
+       at ss_hot and ss_cold). The model also left the op-amp input capacitance
+       out of its summing nodes, held VCMI at 0.3 V and took its time constants
+       from stand-in stages.
+     - major
+     - Two warm-up samples ahead of the compared twelve. C_COARSE_IN and
+       C_FINE_IN from the op-amp deck on each summing node, VCMI from the bias
+       block, and each loop's crossover from the op-amps on the drawn arrays.
+     - ``model_agreement`` row.
+   * - 21
+     - ``gain_step`` changed the word 0.5 ns after a CLK rise, inside the fine
+       hold whose output was fitted as a code-1 sample. A kick that drops bits
+       off that sample enlarges the step, so a monotonicity failure could pass.
+     - major
+     - The word changes 20 ns after the falling edge that follows the last
+       code-1 read, and the measure leaves out every sample whose word moves
+       between its latching edge and its read.
+     - ``gain_monotonic`` row; ``test_post_gain_step_*`` in
+       ``tests/test_measure.py``.
+   * - 22
+     - One word-change sample read 8.5% off at reltol 1e-3 and not at 1e-4,
+       with bit 3 appearing to switch while its second latch was closed. A thin
+       latch margin was not ruled out.
+     - major until settled
+     - Settled as numerical. At reltol 1e-5 with a 0.1 ns step the closed
+       second latch's store node moves by at most 0.113 V (9.5% of VDDD) on
+       words 191, 192 and 255, well under a quarter of VDDD, and no code
+       changes while its latch is closed. The latch is kept, and the
+       word-change run uses ngspice's default tolerance.
+     - ``blk_fine_latch_hold`` block deck (schematic, tt); ``code_change``
+       row.
+   * - 23
+     - No run changed the word through the routed logic: the word-change run
+       drove the core's G pins with ideal-timed edges.
+     - minor
+     - The model bench's whole-circuit run simulates the macro with the routed
+       logic, with each word on the GAIN pins a quarter period before the CLK
+       rising edge that registers it.
+     - ``code_change`` row at every corner (within 0.2 dB).
+   * - 24
+     - Settling was timed for the positive step only, because every hold
+       starts from the shorted outputs, while the extracted VOP carries 224 fF
+       and VON 186 fF.
+     - minor
+     - Two stretched samples, one of each sign, with the worse time reported.
+     - ``settling`` row (prints each stage's time for both signs).
+   * - 25
+     - No test called the settling or THD measures. Halving SETTLE_FRACTION,
+       dropping the coarse band's divisor or swapping the pulse level failed no
+       test, and the wake-up tests used errors of 3.3% and 50%.
+     - major
+     - Synthetic waves with known answers just inside and just outside each
+       band, both orders wherever a worst is picked, and missing or garbled
+       inputs that must fail.
+     - ``tests/test_measure.py``. Each of 21 deliberate slips, made in a copy
+       of the scripts, failed at least one test.
+   * - 26
+     - In the drawn fine array the edge-row units had one bottom-plate rim
+       under the summing-node strip and the others two, with a larger share of
+       the small bits there. The TopMetal2 bus crossed one row of units, and
+       tracks ran the full cell width past their last drop. The ratio row at
+       codes 1, 32 and 63 cannot see a bit-0 error below 19%.
+     - minor
+     - The dummy rows are moved out so that every strip covers both rims of
+       every unit, no Cx unit sits in the rows under the TopMetal2 buses, the
+       tracks and buses end at their last landing, and a bit-ratio row takes
+       each bit's Cx/Ca (codes 1 to 32) with VIN driven opposite to VIP.
+     - ``bit_ratio`` row of ``signoff/fine_array.toml`` (extracted). It is
+       unmet at the one- and two-unit bits (0.68% worst at ss_cold) and stands
+       in ``signoff/pending`` with three recorded attempts.
+   * - 27
+     - Halving CI cannot come from the macro decks alone, because the core
+       decks already take about half of the table, and the coarse array adds
+       its extraction and ratio bench.
+     - major
+     - Target 0.6 times the earlier table (at most 108 CPU minutes). The macro
+       decks start from the power-down operating point with KLU, and each
+       saving is listed with the figure it was checked against.
+     - The bench-minutes table of every CI run. It is still over 108 and the
+       item stands in ``signoff/pending``.
+   * - 28
+     - A ratio row of 0.2% on each coarse gain is looser than the DNL budget:
+       gain 4 at +0.2% and gain 8 at -0.2% both pass and shrink the 191 to 192
+       step by 0.37 LSB.
+     - minor
+     - Each adjacent pair of extracted coarse gains (2/1, 4/2, 8/4) within
+       0.1% of 2, and a DNL budget term of its own.
+     - ``gain_pair_ratio`` row of ``signoff/coarse_array.toml``
+       (extracted).
+   * - 29
+     - The noise deck servos the shorted coarse groups by instance path, and
+       inside an extracted cell those names could vanish, so a servo would land
+       on a new node without an error.
+     - minor
+     - The layout labels the group bottom-plate nets, the extraction keeps
+       their names (``xca.spare_p``, ``xca.two_p``, ``xca.four_p``), and the
+       servos and the model deck's latch resistors point at the new instances.
+     - ``noise`` row on the extracted coarse array, with the deck's printed
+       code check.
+   * - 30
+     - The planted logic fault patched the ``ready`` decode that the READY flop
+       replaces, so it would no longer apply.
+     - minor
+     - The fault is rewritten against the flop's D input (READY one state
+       early).
+     - ``logic_bench`` row and its fault.
+   * - 31
+     - No placement of coarse groups of 1, 1, 2 and 4 units puts every group's
+       centroid at the same point.
+     - minor
+     - The twos and fours are centred on each side's centroid, the one and the
+       spare are a pair about it, and N is P turned 180 degrees, so the
+       remaining gradient term cancels in the differential gain.
+     - ``gain_pair_ratio`` row (extracted).
+   * - 32
+     - Three documents were wrong: case 4 said that the outputs are tied to
+       VCM in power-down, while they float; the dnl fault's patch said the
+       boundary step grows by half an LSB, while it grows by about 1.4; the
+       datasheet said one source holds both summing nodes, while two do.
+     - minor
+     - Each text corrected.
+     - Read against the netlists and the fault's
+       ``dnl_typical`` figure.
+   * - 33
+     - The datasheet gave no output offset, and the op-amps' source and sink
+       arrays were kit devices with m=, whose copies share one width and length
+       draw and so overstate the arrays' mismatch.
+     - minor
+     - Each unit array is one device of the whole width with one finger per
+       unit, and the datasheet gives the output offset with mismatch at codes 0
+       and 255.
+     - ``gain_mismatch`` row (offset at code 255 in its samples) and one
+       run at code 0 outside CI, named in the datasheet.
