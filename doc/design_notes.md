@@ -94,6 +94,70 @@ run at ngspice's default tolerance (see "Function and pd decks stopped with the 
    1e-3 stopped at one corner or another, so it runs on the sparse solver at 1e-4 at about twice
    the CPU time. The second CI run was green and read 181.0 CPU minutes in 32 minutes.
 
+### Macro decks started from the power-down operating point
+Every macro deck started from all nodes at zero and ramped the supplies, and the solvers stopped
+in that ramp or at the logic's first edges. The macro decks (function, pd, power, wakeup and the
+model bench's whole-circuit run) now start at full supply from the DC operating point with PD
+high, CLK low and RST_N low, which is also the state that a long power-down leaves, and release
+PD from there. With the routed logic's wire loads from the flow's SPEF (43 nets, 173 fF in all)
+they run on KLU at ngspice's default reltol. Two failures were met on the way:
+
+- The power-down operating point at ss_cold came out singular at VCMI with KLU, and the sparse
+  solver failed too after 6.6 minutes of CPU: the summing nodes, plates and outputs float on off
+  devices. A 1 TOhm shunt on every node (`rshunt`) gives them a level, and the operating point
+  converges by dynamic gmin stepping in about 10 s.
+- ngspice falls back to a transient operating point without saying so, and `.option nooptran`
+  is ignored. Each macro deck cuts that fallback to 1 ps and stops with no figure unless VCM is
+  within 0.5% of VDD/2 and the logic holds pd_core and pre_core high.
+
+Checked against the earlier decks (`signoff sim signoff/doolga.toml BENCH --corner C`, extracted
+fine array, before the coarse array was drawn): function at tt -0.00714 dB against -0.00714 dB in
+158 s of CPU against 298 s; pd at tt 0.142 uA against 0.139 uA in 132 s against 227 s, and at
+ff_hot 1.485 uA against 1.468 uA; power at tt 488.1 uW against 488.1 uW at the same cost; wakeup
+at tt 3.75 us against 3.75 us in 261 s against 437 s. At ss_cold the wake-up moved from 4.25 to
+3.75 us, and the same deck at reltol 1e-4 gave 3.75 us as well, so the change comes from the
+start state rather than the tolerance: the old deck started from what the supply ramp left. The
+wake-up pin is now released at the first CLK rising edge after reset, and the run is 6.02 us
+long in place of 7.02 us. Before the coarse array was drawn, KLU at reltol 1e-3 with the shunt
+stopped with a timestep too small in power at tt and in the model bench at ff_hot, and the
+operating point of the rail-1 wake-up case at ss_cold failed. With the drawn coarse array in,
+all three passed in the same settings (power 487.6 uW, model 0.0041 dB at ff_hot, wake-up
+3.75 us at ss_cold rail 1), while at reltol 1e-4 they took 1.6 to 1.8 times as long.
+
+### Word change through the routed logic at ngspice's default tolerance
+The model bench's whole-circuit run now changes the word on the macro's GAIN pins, a quarter
+period before the CLK rising edge that the logic registers it on, and starts with two warm-up
+samples of the first code that are not compared, so the compared twelve start 1.25 us after the
+preset ends. Whether the 8.5% kick seen at reltol 1e-3 was numerical or a thin latch margin was
+settled with `blk_fine_latch_hold` (words 191, 192 and 255, each 0.2 ns after CLK rises, reltol
+1e-5, 0.1 ns step, schematic at tt): the closed second latch's store node moved by 0.113 V at
+most (9.5% of VDDD), and no code changed while its latch was closed. The latch was kept, and the
+run uses ngspice's default tolerance: err_db 0.003444 dB against 0.003441 dB at 1e-4 at tt, in
+472 s against 630 s of CPU.
+
+### Slow tail passed the wake-up measure
+The wake-up measure took the last sample as the final value, so a 0.5% tail with a 5 us time
+constant passed at 4.75 us, although 0.1% is reached only near 12.8 us (a synthetic wave in
+`tests/test_measure.py`). The last sample now counts as final only where the last two samples
+agree within a tenth of the band. At ss_cold they agree within 0.0065%, so the deck needs no
+longer run (`signoff sim signoff/doolga.toml wakeup --corner ss_cold`).
+
+### READY decode could glitch on a clear
+READY decoded three count flops that PD or RST_N clears together, so an uneven clear from 110 or
+111 could pass 100 and pulse READY while the macro powers down. A transistor run of the routed
+cells with PD raised at count 110 and at 111 showed no pulse (0.36 mV peak at tt, 0.33 mV at
+ss_cold), so the hazard was not seen in this netlist, but READY now comes from its own flop,
+cleared with the count, with D = count[2] & ~count[1].
+
+### Settling timed for one sign
+Every hold starts from the shorted outputs, so the settling deck timed only the step from 0 to
++0.4 V, while the drawn fine array loads VOP with 224 fF and VON with 186 fF. The deck now has two
+stretched samples, one of each sign, and reports the worse time: at tt the fine stage takes
+160.0 ns for the positive step and 158.6 ns for the negative one, the coarse stage 144.4 and
+146.6 ns (`signoff sim signoff/doolga.toml settling --corner tt`, extracted fine array). The deck
+is 6.01 us long in place of 4.01 us. A hold still creeping at its end is judged against its own
+end value, so a slow small tail would be underestimated there, as it was in the wake-up measure.
+
 ### Code change at ngspice's default tolerance
 At reltol 1e-3 the code_change row gave 0.524 dB at tt. One output, code 192 held in p1 while
 the word changed to 255 20 ns after the rising edge, moved by 8.5% when the word changed and
