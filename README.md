@@ -16,7 +16,7 @@ Cellular Phones" (translated title), sections 2.1.1 and 2.1.2.
               VCM                  VCMI
                |                     |
 INP --1k--+  +-+---------------+  +--+---------------+   +----------+
-          +->| coarse_stage    |->| fine_array       |-->| next     |  OUTP/OUTN
+          +->| coarse_array    |->| fine_array       |-->| next     |  OUTP/OUTN
 INN --1k--+  | 8 units / side  |  | Ca 192u, Cx 63u  |   | stage    |
              | opamp_coarse    |  | opamp_fine       |   | 1 pF     |
              +-------^---------+  +--------^---------+   +----------+
@@ -24,9 +24,14 @@ INN --1k--+  | 8 units / side  |  | Ca 192u, Cx 63u  |   | stage    |
 CLK --> clkgen ------+----------------------+
 PD  --> bias (beta multiplier, start-up, VCMI, cascode bias), clkgen gate
 PRE --> CMFB preset in both op-amps, which acts only while PD is low
-G[7:6] --> coarse_stage (latched in p1)
-G[5:0] --> fine_control (latched in p1, then p2) --> switches of fine_array (the drawn cell)
+G[7:6] --> coarse_control (latched in p1) --> switches of coarse_array (drawn)
+G[5:0] --> fine_control (latched in p1, then p2) --> switches of fine_array (drawn)
 ```
+
+Both capacitor arrays are drawn cells with their switches: coarse_array (16 units of 250 fF
+with the sample, flip, short and reset switches) and fine_array (510 units of 6.3 fF with
+their switches). Their latches, decode and gate drivers stay on the schematic in
+coarse_control and fine_control.
 
 CLK high is phase p1 and CLK low is phase p2. The coarse stage samples the input in p1 and
 amplifies in p2. The fine stage samples the coarse output in p2 and amplifies in p1, so the
@@ -158,7 +163,7 @@ Simulate the whole circuit at the typical corner and print its table:
 make typical
 ```
 
-It draws the fine array, takes the control logic through the kit's stock OpenROAD flow, and
+It draws both arrays, takes the control logic through the kit's stock OpenROAD flow, and
 runs every bench that has a row at tt on 8 cores (`JOBS=8`). In a fresh clone it took 9
 minutes of wall time and 46 CPU minutes on 8 cores.
 
@@ -168,7 +173,7 @@ Run every check, which is the test command that CI runs:
 make check
 ```
 
-`make check` draws the fine array (`make layout`), routes the control logic (`make logic`), runs
+`make check` draws both arrays (`make layout`), routes the control logic (`make logic`), runs
 `signoff run` on each configuration in `signoff/` over the corners tt, ss_hot, ss_cold and
 ff_hot, and then the project's own tests with pytest. `.ci/run` prints the CPU minutes of each
 bench.
@@ -190,20 +195,22 @@ not part of CI and takes about 30 minutes on 4 cores.
 
 `make logic` runs `flow/flow.py`, which takes `rtl/doolga_ctrl.sv` through the stock flow under
 `$FLOW_HOME` with its slow and fast corners, and then `scripts/logic_netlist.py`, which turns
-the routed netlist into `build/logic/doolga_ctrl.spice` of the kit's standard cells. The
-function, pd, power and wakeup benches simulate the macro top `circuit/doolga.spice` with that
-netlist. `python3 scripts/logic_bench.py` runs both Icarus benches of the logic on its own.
+the routed netlist into `build/logic/doolga_ctrl.spice` of the kit's standard cells, with the
+flow's routed wire capacitance on each net (`--spef`). The function, pd, power and wakeup
+benches and the model bench's whole-circuit run simulate the macro top `circuit/doolga.spice`
+with that netlist, starting from the power-down operating point. `python3 scripts/logic_bench.py` runs both Icarus benches of the logic on its own.
 
 `make linearity` runs the model at all 256 codes at the four corners and rewrites
 `doc/linearity.md` (about a minute on 4 cores). It is not part of CI.
 
-The fine array is the one drawn cell. `make layout` writes `build/gds/fine_array.gds`:
-`layout/pcells.py` makes the kit's MOS, tap and MIM PCells in KLayout, and `layout/fine_array.py`
-places and wires them with gdstk. `signoff run signoff/fine_array.toml` checks its DRC, LVS,
-extraction and charge ratio, and `signoff extract signoff/fine_array.toml fine_array` runs the
-match alone in seconds and writes `build/extracted/fine_array.spice`, which
-`scripts/parasitics.py` reads. `klayout -zz -r layout/fine_array_png.py` redraws
-`doc/plots/fine_array_layout.png`, and `build/venv/bin/python3 scripts/plot_results.py` the
+The two arrays are the drawn cells. `make layout` writes `build/gds/fine_array.gds` and
+`build/gds/coarse_array.gds`: `layout/pcells.py` makes the kit's MOS, tap and MIM PCells in
+KLayout, and `layout/fine_array.py` and `layout/coarse_array.py` place and wire them with gdstk.
+`signoff run signoff/fine_array.toml` and `signoff run signoff/coarse_array.toml` check each
+cell's DRC, LVS, extraction and ratio row, and `signoff extract signoff/fine_array.toml
+fine_array` runs the match alone in seconds and writes `build/extracted/fine_array.spice`, which
+`scripts/parasitics.py` reads. `klayout -zz -r layout/fine_array_png.py` and
+`layout/coarse_array_png.py` redraw the layout plots in `doc/plots/`, and `build/venv/bin/python3 scripts/plot_results.py` the
 datasheet's other plots from CI's run folder `build/signoff/doolga` and from `make linearity`
 (it needs matplotlib in `build/venv`). `python3 scripts/datasheet_table.py` rewrites the
 datasheet's results table from the same run.
@@ -218,7 +225,7 @@ datasheet's results table from the same run.
 | `model/` | Real-number SystemVerilog model of the macro |
 | `benches/` | ngspice testbenches, one for each row of the specification; `benches/logic/` holds the Icarus benches and `benches/model/` the model's own deck and testbench |
 | `scripts/` | Waveform measurements, the crossing record, the wiring report, plots and the gm/ID table |
-| `layout/` | Layout scripts of the fine array |
+| `layout/` | Layout scripts of the fine and coarse arrays |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design notes, crossing record, plots and gm/ID tables |
 | `tests/` | Tests of the scripts, their inputs (`tests/cases/`) and the planted faults |
