@@ -209,8 +209,8 @@ KLayout, and `layout/fine_array.py` and `layout/coarse_array.py` place and wire 
 `signoff run signoff/fine_array.toml` and `signoff run signoff/coarse_array.toml` check each
 cell's DRC, LVS, extraction and ratio row, and `signoff extract signoff/fine_array.toml
 fine_array` runs the match alone in seconds and writes `build/extracted/fine_array.spice`, which
-`scripts/parasitics.py` reads. `klayout -zz -r layout/fine_array_png.py` and
-`layout/coarse_array_png.py` redraw the layout plots in `doc/plots/`, and `build/venv/bin/python3 scripts/plot_results.py` the
+`scripts/parasitics.py` reads. `klayout -zz -r layout/array_png.py` redraws both layout plots
+in `doc/plots/`, and `build/venv/bin/python3 scripts/plot_results.py` the
 datasheet's other plots from CI's run folder `build/signoff/doolga` and from `make linearity`
 (it needs matplotlib in `build/venv`). `python3 scripts/datasheet_table.py` rewrites the
 datasheet's results table from the same run.

@@ -256,5 +256,5 @@ Each plot is redrawn by `build/venv/bin/python3 scripts/plot_results.py` from th
 
 ![Noise at code 255, ff_hot](plots/noise_ff_hot.png)
 
-The fine array's layout is drawn by `klayout -zz -r layout/fine_array_png.py` (see "Fine array
-layout" above).
+The layout pictures are drawn by `klayout -zz -r layout/array_png.py` (see "Fine array layout"
+and "Coarse array layout" above).
