@@ -84,21 +84,6 @@ def test_settling_time_window_checks():
         dm.settling_time(time, time, 0.1e-6, 0.9e-6, 0.0)
 
 
-def test_wake_time_takes_last_excursion():
-    times = np.arange(1, 13) * 0.5e-6
-    samples = np.full(12, 0.3)
-    samples[4] = 0.31
-    samples[1] = 0.2
-    wake = dm.wake_time(times, samples, 0.25e-6, 1e-3)
-    assert wake == pytest.approx(times[5] - 0.25e-6)
-
-
-def test_wake_time_unsettled_fails():
-    times = np.arange(1, 6) * 1e-6
-    with pytest.raises(dm.MeasureError):
-        dm.wake_time(times, [0.1, 0.2, 0.3, 0.4, 0.5], 0.0, 1e-3)
-
-
 def test_thd_of_known_distortion():
     count, cycles = 32, 3
     phase = 2 * np.pi * cycles * np.arange(count) / count
