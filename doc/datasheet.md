@@ -17,8 +17,9 @@ N is 20 log10(2^c (192+f)/(192-f)) dB with c = N div 64 and f = N mod 64.
            |               | g_core[7:0]     | pd_core, pre_core
            |        +------v-----------------v-------------------------------+
            +------->|  doolga_core                                           |
- INP, INN --------->|  bias, clkgen, coarse stage + opamp_coarse,            |---> OUTP, OUTN
- VCM -------------->|  fine_control, fine_array (drawn) + opamp_fine         |
+ INP, INN --------->|  bias, clkgen, coarse_control, coarse_array (drawn)    |---> OUTP, OUTN
+ VCM -------------->|  + opamp_coarse, fine_control, fine_array (drawn)      |
+                    |  + opamp_fine                                          |
                     +--------------------------------------------------------+
 ```
 
@@ -169,15 +170,17 @@ every parameter from block simulations of the same corner and sample:
 | Parameter | Block run |
 |---|---|
 | Ca, Cx bits, wiring and summing node of the fine array, each side | `.ac` transcapacitances of the extracted array in each phase |
-| Coarse groups one, spare, two and four and the summing node, each side | `.ac` transcapacitances of coarse_stage in p2 at codes 3, 2, 1 and 0 |
+| Coarse groups one, spare, two and four and the summing node, each side | `.ac` transcapacitances of the extracted coarse array with coarse_control in p2 at codes 3, 2, 1 and 0, each the own summing node's charge less the other's |
 | Op-amp gain, offset and swing | servoed DC sweep of each op-amp in its hold phase (`benches/model/opamps.sp`) |
-| Op-amp time constant | loop-gain crossover of each stage (`benches/blocks/opamp_settle.sp`) |
+| Op-amp input capacitance on each summing node, and VCMI | `.ac` and operating point of the same deck |
+| Op-amp time constant | loop-gain crossover of each op-amp on the extracted arrays at its largest gain (coarse at code 3 with the fine array sampling, fine at code 63 with the next stage's 1 pF) |
 | Op-amp slew rate | output current at full input imbalance over the load that the model's capacitors give |
 | Bias start-up after PD | `benches/startup.sp` (model bench only) |
 
 `scripts/model_bench.py` runs them, writes the parameters as defparams into the run folder
 (`model_params.svh`), and compares the model with one whole-circuit run that steps the word
-through codes 0, 64, 128, 191, 192 and 255 at a positive input and back at a negative one. The
+through codes 0, 64, 128, 191, 192 and 255 at a positive input and back at a negative one, on
+the macro with the routed logic and after two warm-up samples that are not compared. The
 gain of each code is the output difference over the input difference, so offsets cancel. The
 model leaves out charge injection and the switches' on-resistance, and its summing-node
 capacitance is the simulated total less the other terms, so the model's total equals the
