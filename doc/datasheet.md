@@ -220,29 +220,67 @@ VCMI tracks the supply and the PMOS threshold so that the op-amp tail keeps at l
 
 ![Fine array layout](plots/fine_array_layout.png)
 
-The fine array is the one drawn cell, and the figures in this section are from its extraction.
-Its 510 unit MIMs stand in 15 rows. P fills the left 17 columns and N the right 17, with a
-column of dummies between the halves and a ring of dummies around them, both plates of every
-dummy on VSS. Each half is common-centroid about its own centre unit, which is bit 0, so a
-linear gradient cancels in each side's Cx/Ca. The top plates join through a TopMetal1 strip
-over each column and one TopMetal2 bus for each half. The bottom plates run on Metal4 tracks
-under the columns to Metal3 buses. The Ca switches stand in two rows below the array and the
-Cx switches in two rows above it, the P row nearer the array in each pair. The switches have
-fingers of 2.4 um (NMOS) and 4.8 um (PMOS) at most, so that the extracted netlist, which holds
-each finger as a device, stays quick to simulate in every whole-circuit row.
+The figures in this section are from the fine array's extraction. Its 510 unit MIMs stand in
+15 rows. P fills the left 17 columns and N the right 17, with a column of dummies between the
+halves and a ring of dummies around them, both plates of every dummy on VSS. Each half is
+common-centroid about its own centre unit, which is bit 0, so a linear gradient cancels in each
+side's Cx/Ca. The top plates join through a TopMetal1 strip over each column, which covers both
+bottom-plate rims of every unit (the dummy rows stand 0.7 um further out to leave room), and
+one TopMetal2 bus for each half. No Cx unit sits in the rows that a TopMetal2 bus crosses, so
+every unit of a bit sees the same summing-node metal. The bottom plates run on Metal4 tracks to
+Metal3 buses, the Cx tracks beside the strip and the Ca tracks under it. The Ca switches stand
+in two rows below the array and the Cx switches in two rows above it, with fingers of 2.4 um
+(NMOS) and 4.8 um (PMOS) at most, so that the extracted netlist stays quick to simulate. Every
+track and bus ends at its last landing.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 25241 um2 | `signoff run signoff/fine_array.toml` in `.ci/run` |
-| wiring capacitance, whole cell | 3468 fF | same run |
-| charge ratio (Ca+Cx)/(Ca-Cx) minus nominal, codes 1, 32, 63 | -0.108% worst (ss_cold, code 63) | same run, four corners |
-| summing-node parasitic, share of Ca | 101.4 fF, 8.35% at tt | `signoff sim signoff/doolga.toml blk_fine_array_load --corner tt` |
+| area | 25465 um2 | `signoff run signoff/fine_array.toml` |
+| wiring capacitance, whole cell | 2854 fF | same run |
+| summing node to its own Cx and Ca bottom plates, per unit | 0.31 to 0.36 fF | `scripts/parasitics.py` on the same extraction |
+| Cx bit against Ca minus nominal b/192, bits 0 to 5 | +0.63% (bit 1, ff_hot) to -0.68% (bit 0, ss_cold) | same run, four corners; unmet, in `signoff/pending` |
 
-The summing-node figure holds the two summing nodes with two sources stepped together, so the
-coupling between SP and SN is not counted, and it counts everything else on them but the 255 units, including 58 fF from each top-plate strip to its Ca bottom plates. The
-charge-ratio bench holds the summing nodes with a source, steps the inputs in the sample phase
-and the outputs in opposite directions in the hold phase, and compares the two charges with
-(192+f)/(192-f).
+The bit-ratio bench holds the summing nodes at VCMI, drives VIP and VIN in opposite directions
+in the sampling state and VOP and VON in the hold state, takes the charges as transcapacitances
+at 1 MHz and compares (Qsample - Qhold)/(Qsample + Qhold) with b/192. The one- and two-unit bits
+read up to 0.7% heavy, about 0.04 fF on one unit, which moves a fine step by less than 0.01 LSB
+but misses the row's 0.2%.
+
+## Coarse array layout
+
+![Coarse array layout](plots/coarse_array_layout.png)
+
+The coarse array is the second drawn cell: the 16 unit MIMs of 250 fF with the sample, flip,
+short and reset switches. The units stand in a 4 by 4 core at a 15.9 um pitch inside a ring of
+dummies whose plates are tied to VSS. On each side the groups of four and two take
+point-symmetric pairs about the side's centroid and the one and spare units form the inner
+pair, and N is P turned 180 degrees about the array's centre, so that the gradient term that no
+placement of 1, 1, 2 and 4 units can cancel on one side cancels in the differential gain. Every
+unit has one Metal4 track the full column height, so each unit of a group sees the same wiring.
+The switches stand in one row along the bottom edge, with fingers of at most 6 um (NMOS) and
+12 um (PMOS), and the summing-node resets above the array. The group bottom-plate nets are
+labelled, so the extraction keeps their names (`xca.two_p` and so on).
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 16170 um2 | `signoff run signoff/coarse_array.toml` in `.ci/run` |
+| wiring capacitance, whole cell | 958 fF | same run |
+| summing-node parasitic, each side | 34.4 fF, 1.7% of the 2 pF | `scripts/parasitics.py` on `signoff extract signoff/coarse_array.toml coarse_array` (VSS 15.2, four 7.7, two 3.8 and SN 2.8 fF) |
+| adjacent coarse gains 2/1, 4/2 and 8/4 minus 2, worst pair | 0.0098% (ff_hot) | `signoff run signoff/coarse_array.toml` in `.ci/run`, four corners |
+
+## DNL budget
+
+The fine-step DNL is held to 0.75 LSB. The terms below are worst-case estimates from the plan's
+analysis, except the coarse pair ratio, which is the extracted figure above.
+
+| Term | DNL |
+|---|---|
+| nominal step at a coarse boundary | +0.08 LSB |
+| finite coarse op-amp gain at 66 dB, step from 191 to 192 | 0.20 LSB |
+| systematic Cx/Ca error of 0.2% | 0.15 LSB |
+| coarse unit mismatch, 3 sigma | 0.14 LSB |
+| coarse gain pair ratio, 0.37 LSB per 0.2% (0.0098% extracted, 0.1% allowed) | 0.02 LSB (0.19 LSB at the row's limit) |
+| sum | 0.59 LSB |
 
 ## Plots
 
