@@ -1,6 +1,9 @@
 * Doolga wake-up from power-down
 
 .include benches/harness_macro.spice
+* At ngspice's default reltol the run at ff_hot stopped with a timestep too small on
+* the bench's load-switch drive 2.5 us after the PD pin's release, so this deck keeps 1e-4.
+.option reltol=1e-4
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
