@@ -158,6 +158,45 @@ stretched samples, one of each sign, and reports the worse time: at tt the fine 
 is 6.01 us long in place of 4.01 us. A hold still creeping at its end is judged against its own
 end value, so a slow small tail would be underestimated there, as it was in the wake-up measure.
 
+### Wake-up stopped at ff_hot at the default tolerance
+The first CI run with the macro decks at ngspice's default reltol lost the wake-up run at ff_hot:
+a timestep too small on the bench's load-switch drive (`adc_on`) 2.75 us into the run, 2.5 us
+after the PD pin's release (`.ci/run` in a fresh clone). The same deck passed at the other three
+corners and in both rail cases. At reltol 1e-4 it passed at all four corners and in both rail
+cases at ss_cold, with the same wake-up time of 3.75 us everywhere (`signoff sim
+signoff/doolga.toml wakeup`, extracted arrays), and a 1 ns maximum step at 1e-3 passed at ff_hot
+alone. The deck keeps reltol 1e-4, which costs about 1.7 times the CPU of a run at 1e-3.
+
+### CI cost with the drawn coarse array
+The bench-minutes table must come to 108 CPU minutes at most on a machine of the speed that gave
+181.0 (this machine: `make typical` on the earlier commit took 48.5 CPU minutes against 46). Three
+attempts are recorded, each against the earlier figures (`.ci/run` in a fresh clone):
+
+1. The macro decks start from the power-down operating point with the routed logic's SPEF loads,
+   on KLU at the default tolerance (see "Macro decks started from the power-down operating
+   point"): function 24.2 to 17.5 CPU minutes for its five runs and pd 15.8 to 10.3, with every
+   figure within 1% of the earlier one. Wake-up went from 39.4 to 25.6 before it needed reltol
+   1e-4 again at ff_hot (previous entry).
+2. The word-change run at the default tolerance, once the latch study had shown the earlier
+   kick to be numerical. It now runs on the macro with the routed logic, as the word-change
+   repair needs, and costs 7.5 to 8 CPU minutes a corner in place of about 4.5 on the core, so the
+   model bench rose from 23.4 to 44.8.
+3. The fine array's ratio bench takes small-signal charges in place of a transient (3.3 to 0.1
+   CPU minutes), and the coarse array's ratio bench costs under 0.1.
+
+Against that, settling gained a stretched sample of the other sign (9.8 to 13.7), gain_step one
+period (17.3 to 21.4), and the extracted coarse array sits in every whole-circuit run (gain 23.9
+to 26.8). The first CI run read 188.2 CPU minutes in 33 minutes without the fine array's
+configuration. The item stands in `signoff/pending` with the figure of the last CI run.
+
+### Model against the transistors at the slow corners
+The model follows the transistors within 0.0025 dB at tt and 0.0041 dB at ff_hot, but within
+0.021 dB at ss_hot and 0.014 dB at ss_cold, short of the 0.02 dB aimed at for ss_hot. At both
+slow corners the transistors read about 0.012 dB below the model at codes 0, 192 and 255 and
+about 0.01 dB above it at 64, 128 and 191 (`.ci/run`, model bench), a pattern that follows the
+coarse code rather than the start-up, which the warm-up samples now keep out. The model has no
+charge injection or switch nonlinearity. This was not run down further.
+
 ### Code change at ngspice's default tolerance
 At reltol 1e-3 the code_change row gave 0.524 dB at tt. One output, code 192 held in p1 while
 the word changed to 255 20 ns after the rising edge, moved by 8.5% when the word changed and
