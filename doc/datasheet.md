@@ -158,6 +158,18 @@ Figures from `signoff run signoff/doolga.toml` (signoff 1.6c, SIGNOFF PASS) in `
 | fine_array | faults | pass | 1 of 1 |  |
 <!-- results table: end -->
 
+### Output offset
+
+The differential output offset comes from op-amp and switch mismatch, and the gain rows print
+it with each fit. The nominal offset is under 0.1 mV. With mismatch, five fixed-seed samples at
+tt gave the figures below (transistors, extracted arrays). The offset is untrimmed, and a later
+version adds an offset-cancelling black-level loop.
+
+| Code | Offset of each sample | Spread (sigma) | Run |
+|---|---|---|---|
+| 0 | -2.5, -3.1, +2.7, -6.4, -4.2 mV | 3.4 mV | `signoff sim signoff/doolga.toml gain --corner tt --at code=0`, outside CI |
+| 255 | -24.1, +9.2, +16.9, -14.9, -2.1 mV | 16.8 mV | the `gain_mismatch` row's samples in `.ci/run` |
+
 ## Model
 
 model/doolga_model.sv is a real-number SystemVerilog model of the macro's core for Icarus. Each

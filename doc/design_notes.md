@@ -192,8 +192,8 @@ configuration. The item stands in `signoff/pending` with the figure of the last 
 ### Model against the transistors at the slow corners
 The model follows the transistors within 0.0025 dB at tt and 0.0041 dB at ff_hot, but within
 0.021 dB at ss_hot and 0.014 dB at ss_cold, short of the 0.02 dB aimed at for ss_hot. At both
-slow corners the transistors read about 0.012 dB below the model at codes 0, 192 and 255 and
-about 0.01 dB above it at 64, 128 and 191 (`.ci/run`, model bench), a pattern that follows the
+slow corners the transistors read 0.007 to 0.021 dB below the model at codes 0, 192 and 255 and
+0.008 to 0.015 dB above it at 64, 128 and 191 (`.ci/run`, model bench), a pattern that follows the
 coarse code rather than the start-up, which the warm-up samples now keep out. The model has no
 charge injection or switch nonlinearity. This was not run down further.
 
