@@ -178,7 +178,8 @@ def source(folders, bench, entry, about):
         cells = cells or bool(re.search(r"(?im)^\.subckt ", text))
     if not cells:
         raise TableError(f"bench {bench}: its runs simulated no cell")
-    words = "extracted array" if "fine_array" in extracted else "schematic"
+    drawn = extracted & {"fine_array", "coarse_array"}
+    words = {0: "schematic", 1: "extracted array", 2: "extracted arrays"}[len(drawn)]
     return words + ", estimate" if "estimate" in about else words
 
 
