@@ -21,8 +21,10 @@ all: check
 check: signoff test
 
 # array GDS from the kit's PCells and the gdstk scripts
+# The kit's PCell library writes and deletes a fixed file name under the temporary
+# folder as it loads, so two builds at once (the planted faults) each take their own.
 layout:
-	klayout -zz -r layout/pcells.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/pcells.py; status=$$?; rm -rf $$tmp; exit $$status
 	$(LAYOUT_PYTHON) layout/fine_array.py
 	$(LAYOUT_PYTHON) layout/coarse_array.py
 

@@ -28,7 +28,7 @@ if op_bad gt 0
   quit 1
 end
 save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
-tran 0.2n 4.02u 0 10n
+tran 0.2n 4.02u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)

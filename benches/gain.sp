@@ -17,7 +17,7 @@ Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
-tran 0.2n 2.52u 0 10n uic
+tran 0.2n 2.52u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)

@@ -30,7 +30,7 @@ Bsn src_n 0 V = vdd/2 - 0.5*v(vd)
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
-tran 0.2n 4.02u 0 10n uic
+tran 0.2n 4.02u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)

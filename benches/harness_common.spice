@@ -3,10 +3,8 @@
 * KLU solves the whole circuit's matrix about 10% faster than ngspice's default.
 * The sampled figures need no more than ngspice's default reltol of 1e-3: from 1e-4,
 * the gain at code 255 moved by 2e-5 dB at tt and THD by 0.09 dB at -91 dBc, at 0.55 to
-* 0.6 times the CPU time. The settling deck, which times a waveform, sets 1e-4 again.
-* The decks that read held samples take steps of up to 10 ns between the clock edges
-* (doc/design_notes.md, "Maximum step of 10 ns"); ngspice's trapezoidal method, which
-* takes longer steps still, put READY a period late at ff_hot and is not used.
+* 0.6 times the CPU time. Decks that change the word every sample (the model bench), time a
+* waveform (settling) or float in power-down (pd, wakeup) set 1e-4 again.
 .option klu reltol=1e-3
 
 * supplies, and a separate one for the bench's own load switches
@@ -43,14 +41,13 @@ Vvcm_pin vcm vcm_pin 0
 
 * next stage, 1 pF per side sampled in p1 and reset to VCM in p2
 * The load switches are timed from CLK with a 2 ns delay, so they never
-* overlap each other and open no later than the core's own p1. Each drive is a
-* smooth AND of CLK and the delayed CLK, 20 mV wide about half VDDD: a drive that
-* jumps inside a Newton iteration stopped the wake-up run at ff_hot with a
-* timestep too small on adc_on.
+* overlap each other and open no later than the core's own p1. Each drive jumps
+* between 0 and VDDD; three smooth drives were tried in its place and dropped
+* (doc/design_notes.md, "Wake-up stopped at ff_hot at the default tolerance").
 Rdly clk clkd 1k
 Cdly clkd 0 3p
-Badc_on adc_on_i 0 V = vddd/(1 + exp((0.5*vddd - v(clk))/0.02))/(1 + exp((0.5*vddd - v(clkd))/0.02))
-Badc_rst adc_rst_i 0 V = vddd/(1 + exp((v(clk) - 0.5*vddd)/0.02))/(1 + exp((v(clkd) - 0.5*vddd)/0.02))
+Badc_on adc_on_i 0 V = (v(clk) > 0.5*vddd && v(clkd) > 0.5*vddd) ? vddd : 0
+Badc_rst adc_rst_i 0 V = (v(clk) < 0.5*vddd && v(clkd) < 0.5*vddd) ? vddd : 0
 Radc_on adc_on_i adc_on 1k
 Cadc_on adc_on 0 0.2p
 Radc_rst adc_rst_i adc_rst 1k

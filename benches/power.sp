@@ -28,7 +28,7 @@ if op_bad gt 0
   quit 1
 end
 save i(vdda) i(vddd) v(vdda) v(vddd)
-tran 0.2n 5u 0 10n
+tran 0.2n 5u 0 2n
 * average over two whole periods after the preset, logic included
 let power_a = -i(vdda) * v(vdda) * 1e6
 let power_d = -i(vddd) * v(vddd) * 1e6

@@ -19,7 +19,7 @@ Bsn src_n 0 V = vdd/2 - 0.5*v(vd)
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn)
-tran 0.2n 18.02u 0 10n uic
+tran 0.2n 18.02u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn)

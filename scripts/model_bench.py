@@ -528,7 +528,7 @@ def transistor_deck(sequence):
         "  quit 1",
         "end",
         "save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)",
-        f"tran 0.2n {(len(words) + 6) * tper + 20e-9:.6e} 0 10n",
+        f"tran 0.2n {(len(words) + 6) * tper + 20e-9:.6e} 0 2n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)",

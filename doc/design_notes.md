@@ -162,10 +162,75 @@ end value, so a slow small tail would be underestimated there, as it was in the 
 The first CI run with the macro decks at ngspice's default reltol lost the wake-up run at ff_hot:
 a timestep too small on the bench's load-switch drive (`adc_on`) 2.75 us into the run, 2.5 us
 after the PD pin's release (`.ci/run` in a fresh clone). The same deck passed at the other three
-corners and in both rail cases. At reltol 1e-4 it passed at all four corners and in both rail
-cases at ss_cold, with the same wake-up time of 3.75 us everywhere (`signoff sim
-signoff/doolga.toml wakeup`, extracted arrays), and a 1 ns maximum step at 1e-3 passed at ff_hot
-alone. The deck keeps reltol 1e-4, which costs about 1.7 times the CPU of a run at 1e-3.
+corners and in both rail cases, and at reltol 1e-4 at all four (3.7485 us everywhere); the same
+run at 1e-3 stopped at the same point again (ngspice alone on the run's netlist).
+
+The drive comes from two B-sources that jump from 0 to VDDD when CLK and its delayed copy cross
+half VDDD, so a crossing between two Newton iterations changes the drive with no derivative for
+the solver to follow. Three smooth drives were tried in its place (ngspice alone on the CI run's
+netlists, extracted arrays, reltol 1e-3):
+
+1. A logistic AND built from exp(), 20 mV wide, read from the CLK pin. The ff_hot wake-up
+   passed (3.7485 us, worst error after READY 0.0051% against 0.0050% at 1e-4), and so did every
+   macro run of the next CI run, but the core decks' gain at ss_cold and code 64, gain_step at
+   ss_cold and code 128 and pd at ss_cold stopped with a timestep too small on VCM, the first two
+   in the supply ramp. The exp() term overflows when an iteration takes CLK far below VSS.
+2. The same AND as a tanh step, 25 mV wide, which cannot overflow. Those three runs passed, but
+   the ff_hot wake-up stopped at 3.25 us on VCM, and the function and model runs at ff_hot at
+   CLK edges (on `adc_rst_i` and on CLK).
+3. The tanh AND read from the clock source's own node, which the solver does not iterate. With a
+   2 ns maximum step the ff_hot wake-up passed in all three cases, but the ss_cold wake-up stopped
+   at 3.25 us on the input pin and the model run at ff_hot at 7.5 us on VCM.
+
+Every stop came 0.25 to 0.6 ns after a CLK edge or in the supply ramp, on a node next to an ideal
+source (VCM, an input pin, a gain pin, CLK), and a change of the deck's output step, maximum step,
+matrix solver or gmin moved it to another run or removed it. The cause was not found. The
+jumping drive is kept, with the wake-up deck at reltol 1e-4, the setting of the last green CI run.
+
+### Maximum step of 10 ns tried and dropped
+Between the clock edges the decks that read held samples take 2 ns steps, the maximum they are
+given, so that about half of a run's time points lie where nothing moves (gain at code 255 and tt:
+3058 points, about 1250 of them at the 2 ns limit, and 88% of the CPU in device evaluation). With
+10 ns the iterations fell by 17 to 19%, and the figures held (ngspice alone on each run's netlist,
+extracted arrays): gain at code 255 -0.00144 dB against -0.00153 dB at tt and 0.01896 dB against
+0.01847 dB at ss_cold; function at tt 0.00126 dB against 0.00127 dB; the model bench at ss_hot
+0.01925 dB against 0.01956 dB (err_db) and 0.02750 dB against 0.02781 dB (code_err_db); THD at tt
+-93.52 dBc against -93.70 dBc; the settling deck, at 2 ns in place of 1 ns, 190.76 ns against
+191.27 ns at ss_cold. In the CI run with 10 ns (and drive 1 above) the bench-minutes table read
+162.5 CPU minutes in 24 minutes, against 188.2, with three runs stopped early and the Cx-hold
+fault's run not made. But with 10 ns or 5 ns the runs stopped more often
+with a timestep too small at CLK edges and in the core decks' supply ramp (the gain run at ss_cold
+and code 64 at 44 ns, with the supply at 0.47 V, after 8 ns steps up the ramp), so the decks keep
+2 ns.
+
+### Trapezoidal integration tried and dropped
+ngspice's default trapezoidal method took longer steps still, at 0.3 to 0.6 times the CPU of the
+gear method, but did not hold the figures. At ff_hot the wake-up run at reltol 1e-3 and 10 ns put
+READY a period late and the wake-up at 4.75 us, and the rail-1 case ended unsettled; THD at tt read
+-78.8 dBc against -93.7; the gain at code 255 and tt moved by 2e-3 dB; and the core decks' supply
+ramp stopped at ss_cold with a timestep too small on VCM. The project keeps the gear method of its
+[spice] options.
+
+### Planted fault's build failed on the kit's temporary file
+In one CI run the planted Cx-hold fault failed to build: KLayout stopped in the kit's PCell
+library on `/tmp/bondpad_code_pre.py`, no such file. The library writes that file under the
+temporary folder as it loads and deletes it, under the same name in every process, and the two
+planted layout faults build at the same time. Fix: the Makefile's layout target gives each
+KLayout run its own temporary folder.
+
+### Core decks read the start-up at the slow corners
+The core decks start from all nodes at zero and ramp the supplies, and the gain row fits the two
+samples taken 0.5 and 1 period after the preset. At ss_cold and code 255 the successive pairs of
+one longer run read 23.9993, 23.9823, 23.9796, 23.9782, 23.9778 and 23.9775 dB, so the first pair,
+which the row uses, is 0.022 dB above the settled gain; from an operating point with the preset
+held the first pair read 23.9761 dB and the later ones 23.9769 to 23.9777 dB (ngspice alone on
+the run's netlist, gear method, extracted arrays). The gain_error figure at ss_cold (0.0185 dB)
+therefore holds about 0.022 dB of start-up and overstates the settled error, which is about
+-0.004 dB. That starting point was not a true operating point: with PD low, PRE high and the
+clock held, gmin stepping stopped on a singular matrix at the coarse op-amp's CMFB node and
+source stepping failed too, and ngspice fell back to its transient start, which the decks'
+rule does not accept. A preset released one period earlier from it read 0.011 dB low. The core
+decks still start from the ramp. Not run down further.
 
 ### CI cost with the drawn coarse array
 The bench-minutes table must come to 108 CPU minutes at most on a machine of the speed that gave
@@ -183,6 +248,11 @@ attempts are recorded, each against the earlier figures (`.ci/run` in a fresh cl
    model bench rose from 23.4 to 44.8.
 3. The fine array's ratio bench takes small-signal charges in place of a transient (3.3 to 0.1
    CPU minutes), and the coarse array's ratio bench costs under 0.1.
+4. Longer steps between the clock edges, the trapezoidal method and smooth load-switch drives
+   (entries above): 162.5 CPU minutes in one CI run, but each setting stopped some runs with a
+   timestep too small, so none was kept. The core decks could not start from an operating point
+   (the preceding entry), and a preset one period shorter fell short ("Preset one period
+   shorter"), so no run was shortened.
 
 Against that, settling gained a stretched sample of the other sign (9.8 to 13.7), gain_step one
 period (17.3 to 21.4), and the extracted coarse array sits in every whole-circuit run (gain 23.9
