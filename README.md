@@ -42,107 +42,121 @@ f = code mod 64.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` in a fresh clone (`make check`, which runs
-`signoff run` on both configurations over the four locked corners: tt 1.2 V 27 C; ss_hot
-1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst corner is given. The
-whole-circuit rows and the noise row simulate the fine array from the netlist that Magic
-extracts from its GDS, with every other block from its schematic (transistors with estimated
-wire and plate loads). The function, power, power-down and wake-up rows simulate the macro,
-with the control logic as the routed netlist of the kit's standard cells. The op-amp and bias
-rows are block decks on the schematic. The model rows run the real-number model with its
-parameters from block simulations of the same corner and sample.
+Every figure below is from one run of `.ci/run` in a fresh clone with an empty HOME (commit
+513a498; `make check`, which runs `signoff run` on the three configurations over the four locked
+corners: tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst
+corner is given. `signoff/doolga.toml` ended in SIGNOFF PASS, `signoff/coarse_array.toml` in
+SIGNOFF PASS and `signoff/fine_array.toml` in SIGNOFF OPEN, its bit-ratio row being unmet and
+pending. The whole-circuit rows and the noise row simulate both drawn arrays from the netlists
+that Magic extracts from their GDS ("extracted arrays"), with every other block from its
+schematic (transistors with estimated wire loads). The function, power, power-down and wake-up
+rows and the model bench's whole-circuit run simulate the macro, with the control logic as the
+routed netlist of the kit's standard cells and the flow's wire loads, starting from the
+power-down operating point. The op-amp and bias rows are block decks on the schematic. The model
+rows run the real-number model with its parameters from block simulations of the same corner and
+sample. `doc/datasheet.md` lists every row with its generated table.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain error at codes 0, 64, 128, 255 | within 0.2 dB | -0.024 dB | ss_hot, code 255 | extracted array |
-| Gain step across each coarse boundary | at least 0 dB | 0.084 dB | ss_cold, 191 to 192 | extracted array |
-| Fine-step DNL, 10 mismatch samples | within 0.75 LSB | 0.256 LSB | ff_hot, sample 5, step to 128 | model |
-| Whole circuit at code 160, gain error | within 0.2 dB | -0.011 dB | ss_hot | macro, extracted array |
-| Settling to 0.05% of 0.8 Vpp, code 255 | at most 240 ns | 197 ns | ss_cold (fine stage) | extracted array |
-| Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 91.6 uV | ff_hot | extracted array |
-| Active power at 2 MS/s | at most 800 uW | 488 uW | tt | macro, extracted array |
-| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 1.47 uA | ff_hot, code 255 | macro, extracted array |
-| Wake-up to 0.1% after the PD pin's release | at most 5 us | 4.25 us | ss_cold | macro, extracted array |
-| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -91.1 dBc | tt | extracted array |
-| Coarse op-amp phase margin, differential | at least 60 deg | 73.0 deg | tt | schematic |
-| Fine op-amp phase margin, differential | at least 60 deg | 81.2 deg | ff_hot | schematic |
-| Coarse op-amp common-mode phase margin, both phases | at least 45 deg | 77.3 deg | ss_cold | schematic |
+| Gain error at codes 0, 64, 128, 255 | within 0.2 dB | 0.018 dB | ss_cold, code 255 | extracted arrays |
+| Gain step across each coarse boundary | at least 0 dB | 0.073 dB | ss_cold, 191 to 192 | extracted arrays |
+| Fine-step DNL, 10 mismatch samples | within 0.75 LSB | 0.179 LSB | ss_hot, sample 4 | model |
+| Whole circuit at code 160, gain error | within 0.2 dB | -0.0036 dB | ss_hot | macro, extracted arrays |
+| Settling to 0.05% of 0.8 Vpp, code 255, both signs | at most 240 ns | 191.3 ns | ss_cold | extracted arrays |
+| Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 92.0 uV | ff_hot | extracted arrays |
+| Active power at 2 MS/s | at most 800 uW | 488 uW | tt | macro, extracted arrays |
+| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 1.51 uA | ff_hot, code 255 | macro, extracted arrays |
+| Wake-up to 0.1% after the PD pin's release | at most 5 us | 3.75 us | every corner | macro, extracted arrays |
+| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -93.7 dBc | tt | extracted arrays |
+| Coarse op-amp phase margin, differential | at least 60 deg | 74.2 deg | tt | schematic |
+| Fine op-amp phase margin, differential | at least 60 deg | 81.3 deg | ff_hot | schematic |
+| Coarse op-amp common-mode phase margin, both phases | at least 45 deg | 76.6 deg | ss_cold | schematic |
 | Fine op-amp common-mode phase margin, both phases | at least 45 deg | 78.8 deg | ss_cold | schematic |
 | Bias start-up from supply ramp or PD release | at most 2 us | 0.84 us | ss_hot | schematic |
 | Bias reference current after start-up | at least 2 uA | 7.6 uA | ss_cold | schematic |
-| Model against transistors, codes 0, 64, 128, 191, 192, 255 | within 0.05 dB | 0.028 dB | ss_hot, code 255 | model and extracted array |
+| Model against transistors, codes 0, 64, 128, 191, 192, 255 | within 0.05 dB | 0.021 dB | ss_hot | model and macro |
 | Control logic bench around the model | no failed check | 0 | Icarus | RTL |
 | Control logic outputs unknown after reset | none | 0 | Icarus | RTL |
 | Routed logic DRC and antenna violations | none | 0 | stock flow | routed logic |
-| Routed logic worst slack, slow corner, 5% derate | at least 0 ns | 0.370 ns | hold | routed logic |
-| Routed logic worst slack, fast corner, 5% derate | at least 0 ns | 0.098 ns | hold | routed logic |
-| Word changed every sample (project row) | within 0.2 dB | 0.047 dB | ss_hot | extracted array |
-| Gain error at code 255, 5 mismatch samples (project row) | within 0.2 dB | -0.021 dB | tt, sample 1 | extracted array |
-| Spread of Cx bit 5 over 5 mismatch samples (project row) | sigma/mean at most 0.0025 | 0.0014 | tt | extracted array |
-| Wake-up with the outputs held at either rail (project row) | at most 5 us | 4.25 us | ss_cold, VDDA | macro, extracted array |
-| Fine-step DNL, nominal capacitors (project row) | within 0.75 LSB | 0.126 LSB | tt, step to 64 | model |
-| Fine array charge ratio against nominal, codes 1, 32, 63 | within 0.2% | -0.108% | ss_cold, code 63 | extracted array |
+| Routed logic worst slack, slow corner, 5% derate | at least 0 ns | 0.368 ns | hold | routed logic |
+| Routed logic worst slack, fast corner, 5% derate | at least 0 ns | 0.097 ns | hold | routed logic |
+| Word changed every sample through the logic (project row) | within 0.2 dB | 0.029 dB | ss_hot | macro, extracted arrays |
+| Gain error at code 255, 5 mismatch samples (project row) | within 0.2 dB | -0.008 dB | tt, sample 4 | extracted arrays |
+| Spread of Cx bit 5 over 5 mismatch samples (project row) | sigma/mean at most 0.0025 | 0.0009 | tt | extracted arrays |
+| Wake-up with the outputs held at either rail (project row) | at most 5 us | 3.75 us | ss_cold, both rails | macro, extracted arrays |
+| Output error after READY rises (project row) | at most 0.1% | 0.014% | ss_cold | macro, extracted arrays |
+| Output error after READY, outputs held at a rail (project row) | at most 0.1% | 0.016% | ss_cold, VDDA | macro, extracted arrays |
+| Fine-step DNL, nominal capacitors (project row) | within 0.75 LSB | 0.080 LSB | tt | model |
+| Adjacent coarse gains 2/1, 4/2, 8/4 against 2 (project row) | within 0.1% | 0.0098% | ff_hot | extracted coarse array |
+| Each Cx bit against Ca, bits 0 to 5 (project row) | within 0.2% | -0.68% (unmet) | ss_cold, bit 0 | extracted fine array |
+
+The bit-ratio row is unmet: the one- and two-unit bits read 0.68% heavy (bit 0, ss_cold) and
+0.63% (bit 1, ff_hot) against Ca, and the larger bits are within 0.2%. Three attempts are on
+record in `doc/design_notes.md` ("Small bits heavier than nominal against Ca"), and the row stands
+in `signoff/pending`. That is 0.007 and 0.013 of a unit, about 0.01 LSB of the fine step, so the DNL rows hold.
 
 Every planted fault was caught in the same run. The Cx hold switches wired to their own side
 (in the layout script and the schematic together) moved `function_typical` to -2.93 dB. One
 unit of bit 5 moved to Ca on both sides (layout script and schematic) moved `dnl_typical` to
-1.55 LSB. The logic's ready decode one state early gave 304 failed checks in `logic_bench`.
-One unit of bit 5 wired to bit 4 (in the layout script alone) failed LVS of the fine array.
+1.41 LSB. READY registered one state early gave 68 failed checks in `logic_bench`. One unit of
+bit 5 wired to bit 4 (in the layout script alone) failed LVS of the fine array.
 
 The wake-up figure is read once a period, so it has a resolution of 0.5 us. It counts from the
 PD pin, so it includes the logic's synchroniser, which releases the core at the second CLK
-rising edge after the pin falls. The core alone took 3.25 us at ss_cold. The noise figure is
-an estimate: ngspice has no periodic noise analysis, so the deck adds the sampled kT/C of both
-input capacitor sets to the integrated `.noise` output of each op-amp in its hold phase, held
-in that phase with DC gate levels. At ff_hot the terms are 70.3 uV (coarse kT/C), 9.8 uV
-(fine kT/C), 56.6 uV (coarse op-amp) and 12.6 uV (fine op-amp).
+rising edge after the pin falls, and it requires the last two reads to agree within a tenth of
+the 0.1% band. READY rises 4.50 us after the pin at every corner, and the outputs read after it
+are within 0.016% of final. The noise figure is an estimate: ngspice has no periodic noise
+analysis, so the deck adds the sampled kT/C of both input capacitor sets to the integrated
+`.noise` output of each op-amp in its hold phase, held in that phase with DC gate levels.
 
-The power-down figure is the larger of codes 255 and 0, and counts VDDA, VDDD and the current
-at the macro's VCM pin, apart from the bench's own load on VCM. At ff_hot and code 255 the
-pins draw 0.248, 1.214 and 0.006 uA (0.022 uA from VCM at code 0). Of the VDDD current, about
-0.6 uA is the control logic's leakage with its clock gated (`signoff sim signoff/doolga.toml
-blk_logic --corner ff_hot` gives 0.60 uA for the logic alone, clock running). Active power at
-tt is 488 uW, of which the logic and the other VDDD circuits take 21 uW.
+The power-down figure is the larger of codes 255 and 0, and counts VDDA, VDDD and the current at
+the macro's VCM pin, apart from the bench's own load on VCM. Active power at tt is 488 uW.
 
-The model follows the transistors within 0.0034 dB at tt and 0.028 dB at ss_hot. At ss_hot and
-ss_cold the transistors read about 0.02 dB low at code 0, where the input is largest (0.36 V),
-and about 0.01 dB high at codes 64 and 128. The model has no charge injection or switch
-nonlinearity, which are the likely cause, but this was not run down. The DNL is worst at the
-coarse boundaries (codes 64, 128, 192), where the fine stage's last step and the coarse stage's
-mismatch meet. `doc/linearity.md` lists the model's gain, step and DNL at every code and corner
-with nominal capacitors.
+The model follows the transistors within 0.0025 dB at tt and 0.021 dB at ss_hot, against 0.02 dB
+aimed at for ss_hot (`doc/design_notes.md`, "Model against the transistors at the slow corners").
+The DNL is worst at the coarse boundaries (codes 64, 128, 192), where the fine stage's last step
+and the coarse stage's mismatch meet. `doc/linearity.md` lists the model's gain, step and DNL at
+every code and corner with nominal capacitors.
 
-Settling is slower with the drawn array. On the schematic the same deck gives 157.8 ns at
-ss_cold, 144.1 ns at ss_hot, 123.7 ns at tt and 96.7 ns at ff_hot, set by the coarse stage at
-every corner (`signoff sim signoff/doolga.toml settling --schematic`). With the extracted array
-the fine stage takes 196.8 ns at ss_cold, because the extraction adds 224 fF of wiring on VOP
-and 186 fF on VON (`doc/design_notes.md`).
+At ss_cold the gain rows' first two samples still carry the start-up after the supply ramp: in a
+longer run the gain at code 255 settles 0.022 dB below the figure that the row reads, so the
+0.018 dB above overstates the settled error (`doc/design_notes.md`, "Core decks read the start-up
+at the slow corners").
+
+### The drawn coarse array
+
+`signoff run signoff/coarse_array.toml` in the same CI run: DRC clean in the kit's KLayout deck,
+LVS match against `circuit/coarse_array.spice`, capacitance extraction, and the pair-ratio row
+above. The cell is 16170 um2 and its extracted wiring capacitance is 957.7 fF (figure
+`coarse_array.wiring_fF`). The P summing node carries 34.4 fF besides its eight 250 fF units,
+1.7% of its 2 pF; its largest couplings are 15.2 fF to VSS, 7.7 fF to the four-unit group's
+bottom plate, 3.8 fF to the two-unit group's and 2.8 fF to the N summing node (`python3
+scripts/parasitics.py build/extracted/coarse_array.spice --cell coarse_array --net SP` after
+`signoff extract signoff/coarse_array.toml coarse_array`).
 
 ### The drawn fine array
 
 `signoff run signoff/fine_array.toml` in the same CI run: DRC clean in the kit's KLayout deck,
-LVS match (592 devices and 51 ports), capacitance extraction, and the charge-ratio row above.
-The cell is 25241 um2 and its extracted wiring capacitance is 3468 fF (figure
-`fine_array.wiring_fF`). Each summing node carries 101.4 fF besides its 255 units, 8.35% of
-Ca (192 units of 6.32 fF, 1213 fF) at tt (`signoff sim signoff/doolga.toml blk_fine_array_load
---corner tt`). Of it 58.5 fF couple to Ca's own bottom plates, 22.7 fF to VSS and the rest to
-the Cx bottom plates (`python3 scripts/parasitics.py build/extracted/fine_array.spice --net SP`
-after `signoff extract signoff/fine_array.toml fine_array`). The layout and its figures are
-described in `doc/datasheet.md`.
+LVS match, capacitance extraction, and the bit-ratio row above, unmet. The cell is 25465 um2 and
+its extracted wiring capacitance is 2854 fF (figure `fine_array.wiring_fF`). Each summing node
+carries 105.0 fF besides its 255 units, 8.65% of Ca (192 units of 6.32 fF, 1213 fF) at tt
+(`signoff sim signoff/doolga.toml blk_fine_array_load --corner tt`). The layouts and their
+figures are described in `doc/datasheet.md`.
 
 ### What CI costs
 
-The last CI run took 32 minutes on 8 cores, and its bench-minutes table, which sums the time of
-each ngspice run, came to 181.0 CPU minutes: wakeup 39.4 (four corners and the two rail cases,
-at reltol 1e-4), function 24.2 (with its fault rerun, on the sparse solver at 1e-4), gain 23.9
-(with the 5 mismatch samples), model 23.4, gain_step 17.3, pd 15.8, settling 9.8, dnl 8.4 (40
-mismatch samples and the nominal row), thd 6.7, fine_array ratio 3.3, and 8.8 for noise,
-stability, startup, power, fine_draws, flow and the logic benches. Both figures are over the
-30 minutes and 160 CPU minutes aimed at, and the item stands in `signoff/pending`. The macro
-benches, which carry the routed logic, cost the most: at ngspice's default tolerance they
-stopped with a timestep too small at one corner or another (`doc/design_notes.md`). On a 2-core
-machine the same runs would take about 181 / 2 = 91 minutes, plus a few minutes of layout,
-flow, extraction and tests, within CI's 120 minutes.
+The CI run above took 33 minutes of wall time on 8 cores, and its bench-minutes table, which
+sums the time of each ngspice run while eight run at once, came to 212.5 CPU minutes: wakeup 47.6
+(four corners and the two rail cases, at reltol 1e-4), model 43.0 (its whole-circuit run on the
+macro, 10 us at each corner), gain 29.5 (with the 5 mismatch samples), gain_step 24.6, function
+16.3 (with its fault rerun), settling 13.8, pd 9.7, thd 8.6, dnl 8.5 (40 mismatch samples and the
+nominal row), and 10.9 for power, noise, stability, startup, the array ratio benches, fine_draws,
+flow and the logic benches. An earlier run, with the wake-up deck at reltol 1e-3 (25.6 CPU minutes, one run lost at ff_hot), read 188.2 in 33 minutes. Both are
+over the 108 CPU minutes and 30 minutes that a 2-core machine of the slower speed needs, and the
+item stands in `signoff/pending` with its attempts in `doc/design_notes.md` ("CI cost with the
+drawn coarse array"). On a 2-core machine of this speed the runs would take about 212.5 / 2 = 106
+minutes, plus about 6 minutes of layout, flow, extraction and tests, within CI's 120 minutes; on
+one of the slower speed, up to twice that, which would not finish.
 
 ## Use
 

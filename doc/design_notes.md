@@ -257,7 +257,11 @@ attempts are recorded, each against the earlier figures (`.ci/run` in a fresh cl
 Against that, settling gained a stretched sample of the other sign (9.8 to 13.7), gain_step one
 period (17.3 to 21.4), and the extracted coarse array sits in every whole-circuit run (gain 23.9
 to 26.8). The first CI run read 188.2 CPU minutes in 33 minutes without the fine array's
-configuration. The item stands in `signoff/pending` with the figure of the last CI run.
+configuration. The last green CI run, with the wake-up deck back at reltol 1e-4 and every other deck
+unchanged, read 212.5 CPU minutes in 33 minutes: wakeup 47.6 against 25.6 at 1e-3, and the
+unchanged decks within about 10% of the first run (model 43.0 against 44.8, gain 29.5 against
+26.8, gain_step 24.6 against 21.4). The item stands
+in `signoff/pending` with that figure.
 
 ### Model against the transistors at the slow corners
 The model follows the transistors within 0.0025 dB at tt and 0.0041 dB at ff_hot, but within
