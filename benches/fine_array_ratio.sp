@@ -19,8 +19,12 @@ VSN SN 0 dc 0.3 ac 0
 VCODE code_level 0 {code}
 
 * opposite drives on the inputs while sampling, on the outputs while holding
-* A small-signal charge at 1 MHz leaves out the switches' settling and leakage,
-* which a transient charge integral over a clock phase picks up at the small bits.
+* A small-signal charge leaves out the switches' settling and leakage, which a
+* transient charge integral over a clock phase picks up at the small bits. It is
+* taken at 10 kHz: at ss_cold the transmission gates at mid-rail are nearly off, and
+* their resistance with the bottom plate (about 19 ns) took (wRC)^2 = 1.4% off bit 0's
+* charge at 1 MHz, against 1.4e-4 % at 10 kHz; no corner's off-switch leakage shows
+* down to 10 kHz (ff_hot reads the same at 10 kHz and 1 MHz).
 VIP VIP 0 dc {vdd/2} ac {0.5*(1-hold)}
 VIN VIN 0 dc {vdd/2} ac {-0.5*(1-hold)}
 VOP VOP 0 dc {vdd/2} ac {0.5*hold}
@@ -80,17 +84,17 @@ XDUT VDDA 0 VIP VIN VOP VON VCM VCMI SP SN P2A
 
 .control
 set num_threads=1
-let omega = 2*pi*1e6
+let omega = 2*pi*1e4
 op
 let nominal = v(code_level)/192
 
 * charge into each held summing node, sampling then holding
-ac lin 1 1meg 1meg
+ac lin 1 1e4 1e4
 let q_sample_p = imag(i(vsp))/omega
 let q_sample_n = imag(i(vsn))/omega
 alterparam hold=1
 reset
-ac lin 1 1meg 1meg
+ac lin 1 1e4 1e4
 let q_hold_p = imag(i(vsp))/omega
 let q_hold_n = imag(i(vsn))/omega
 

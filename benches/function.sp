@@ -7,6 +7,7 @@
 
 * clock, p1 while CLK is high, and PD released from the operating point
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.include benches/next_stage_clock.spice
 Vpd pd_s 0 pwl(0 {vddd} 1n {vddd} 2n 0)
 
 * two levels, 90% and 68% of the 0.8 Vpp output, for slope and offset
@@ -28,7 +29,7 @@ if op_bad gt 0
   quit 1
 end
 save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)
-tran 0.2n 4.02u 0 2n
+tran 0.2n 4.02u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)

@@ -3,6 +3,9 @@
 .include circuit/doolga_core.spice
 .include benches/harness_common.spice
 
+* KLU solves the whole circuit's matrix about 10% faster than ngspice's sparse solver.
+.option klu
+
 * preset pin, driven by hand from each deck
 Rpre pre_s pre 50
 .param preset_delay=0

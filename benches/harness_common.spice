@@ -1,11 +1,14 @@
 * Doolga bench harness, shared parts
 
-* KLU solves the whole circuit's matrix about 10% faster than ngspice's default.
 * The sampled figures need no more than ngspice's default reltol of 1e-3: from 1e-4,
 * the gain at code 255 moved by 2e-5 dB at tt and THD by 0.09 dB at -91 dBc, at 0.55 to
-* 0.6 times the CPU time. Decks that change the word every sample (the model bench), time a
-* waveform (settling) or float in power-down (pd, wakeup) set 1e-4 again.
-.option klu reltol=1e-3
+* 0.6 times the CPU time. The truncation-error factor trtol is 25 in place of 7: the
+* step after each clock edge grows faster, at 0.7 to 0.75 times the CPU time, while the
+* gain at code 255 moved by 4e-5 dB, each gain step by 5e-5 dB, THD by 0.4 dB at -92.6 dBc,
+* the power-down current by 0.6% and the model's agreement by 0.001 dB (doc/design_notes.md,
+* "Step control in the sampled decks"). The settling deck, which times a waveform, sets
+* reltol 1e-4 and trtol 7 again. Each harness picks its matrix solver.
+.option reltol=1e-3 trtol=25
 
 * supplies, and a separate one for the bench's own load switches
 * The core decks start from all nodes at zero (uic), because the clocked core has
@@ -14,6 +17,15 @@
 Vdda vdda 0 dc {vdd} pwl(0 {powered*vdd} 100n {vdd})
 Vddd vddd 0 dc {vddd} pwl(0 {powered*vddd} 100n {vddd})
 Vbench vdd_bench 0 {vdd}
+
+* The decks step by at most 10 ns between the clock edges. Through the supply ramp a
+* source of no level, with a time point every 2 ns, holds the step to 2 ns, as the
+* core decks stopped on the ramp at ss_cold with 8 ns steps.
+Vramp_steps ramp_steps 0 pwl(0 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 22n 0
++ 24n 0 26n 0 28n 0 30n 0 32n 0 34n 0 36n 0 38n 0 40n 0 42n 0 44n 0 46n 0 48n 0 50n 0 52n 0
++ 54n 0 56n 0 58n 0 60n 0 62n 0 64n 0 66n 0 68n 0 70n 0 72n 0 74n 0 76n 0 78n 0 80n 0 82n 0
++ 84n 0 86n 0 88n 0 90n 0 92n 0 94n 0 96n 0 98n 0 100n 0)
+Rramp_steps ramp_steps 0 1meg
 
 * common mode from the channel, 500 Ohm and 10 pF
 Vvcm vcm_s 0 dc {vdd/2} pwl(0 {powered*vdd/2} 100n {vdd/2})
@@ -40,14 +52,11 @@ Rg0 g0_s g0 50
 Vvcm_pin vcm vcm_pin 0
 
 * next stage, 1 pF per side sampled in p1 and reset to VCM in p2
-* The load switches are timed from CLK with a 2 ns delay, so they never
-* overlap each other and open no later than the core's own p1. Each drive jumps
-* between 0 and VDDD; three smooth drives were tried in its place and dropped
-* (doc/design_notes.md, "Wake-up stopped at ff_hot at the default tolerance").
-Rdly clk clkd 1k
-Cdly clkd 0 3p
-Badc_on adc_on_i 0 V = (v(clk) > 0.5*vddd && v(clkd) > 0.5*vddd) ? vddd : 0
-Badc_rst adc_rst_i 0 V = (v(clk) < 0.5*vddd && v(clkd) < 0.5*vddd) ? vddd : 0
+* The load switches are driven by their own sources at adc_on_i and adc_rst_i, which
+* each deck sets from its CLK: benches/next_stage_clock.spice for a steady clock.
+* A drive computed from v(clk) by a comparator jumped while the solver iterated on
+* a CLK edge, and stopped runs with a timestep too small (doc/design_notes.md,
+* "Timestep too small at the CLK edges").
 Radc_on adc_on_i adc_on 1k
 Cadc_on adc_on 0 0.2p
 Radc_rst adc_rst_i adc_rst 1k

@@ -5,6 +5,12 @@
 .include build/logic/doolga_ctrl.spice
 .include benches/harness_common.spice
 
+* ngspice's sparse solver: with KLU the power-down operating point of the rail-1
+* wake-up case at ss_cold stopped on a singular matrix in the clock generator's delay
+* (gmin and source stepping both failed), at reltol 1e-3 and 1e-4 alike, where the
+* sparse solver converges (doc/design_notes.md, "Timestep too small at the CLK edges").
+.option sparse
+
 * supplies at full level from the start, and their values for the decks' checks
 .param powered=1
 .csparam vdd={vdd}

@@ -13,6 +13,7 @@
 * is the reset word, so that run keeps PD high throughout.
 .param wake=1
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.include benches/next_stage_clock.spice
 Vpd pd_s 0 pwl(0 {vddd} 1n {vddd} 2n {vddd*(1-wake)} {3.5*tper+20n} {vddd*(1-wake)} {3.5*tper+21n} {vddd})
 Bsp src_p 0 V = vdd/2 + 0.01
 Bsn src_n 0 V = vdd/2 - 0.01

@@ -7,6 +7,7 @@
 
 * clock, and PD released from the operating point
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.include benches/next_stage_clock.spice
 Vpd pd_s 0 pwl(0 {vddd} 1n {vddd} 2n 0)
 
 * full-scale staircase

@@ -1,8 +1,9 @@
 * Doolga settling at code 255
 
 .include benches/harness.spice
-* the waveform itself is measured, so keep the project's tighter tolerance
-.option reltol=1e-4
+* the waveform itself is measured, so keep the project's tighter tolerance and
+* ngspice's own truncation-error factor
+.option reltol=1e-4 trtol=7
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
@@ -20,6 +21,22 @@ Vclk clk_s 0 pwl(0 0
 + {6*tper} 0 {6*tper+1n} {vddd} {8*tper} {vddd} {8*tper+1n} 0
 + {10*tper} 0 {10*tper+1n} {vddd} {12*tper} {vddd} {12*tper+1n} 0)
 Vpd pd_s 0 0
+
+* the next stage's drives for this clock, timed as in benches/next_stage_clock.spice
+Vadc_on adc_on_i 0 pwl(0 0
++ {0.5*tper+2.5n} 0 {0.5*tper+2.7n} {vddd} {tper+0.4n} {vddd} {tper+0.6n} 0
++ {1.5*tper+2.5n} 0 {1.5*tper+2.7n} {vddd} {2*tper+0.4n} {vddd} {2*tper+0.6n} 0
++ {2.5*tper+2.5n} 0 {2.5*tper+2.7n} {vddd} {3*tper+0.4n} {vddd} {3*tper+0.6n} 0
++ {3.5*tper+2.5n} 0 {3.5*tper+2.7n} {vddd} {4*tper+0.4n} {vddd} {4*tper+0.6n} 0
++ {6*tper+2.5n} 0 {6*tper+2.7n} {vddd} {8*tper+0.4n} {vddd} {8*tper+0.6n} 0
++ {10*tper+2.5n} 0 {10*tper+2.7n} {vddd} {12*tper+0.4n} {vddd} {12*tper+0.6n} 0)
+Vadc_rst adc_rst_i 0 pwl(0 {vddd}
++ {0.5*tper+0.4n} {vddd} {0.5*tper+0.6n} 0 {tper+2.5n} 0 {tper+2.7n} {vddd}
++ {1.5*tper+0.4n} {vddd} {1.5*tper+0.6n} 0 {2*tper+2.5n} 0 {2*tper+2.7n} {vddd}
++ {2.5*tper+0.4n} {vddd} {2.5*tper+0.6n} 0 {3*tper+2.5n} 0 {3*tper+2.7n} {vddd}
++ {3.5*tper+0.4n} {vddd} {3.5*tper+0.6n} 0 {4*tper+2.5n} 0 {4*tper+2.7n} {vddd}
++ {6*tper+0.4n} {vddd} {6*tper+0.6n} 0 {8*tper+2.5n} 0 {8*tper+2.7n} {vddd}
++ {10*tper+0.4n} {vddd} {10*tper+0.6n} 0 {12*tper+2.5n} 0 {12*tper+2.7n} {vddd})
 Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 
 * full-scale input, +0.4 V at the output from the edge at 4 periods, -0.4 V at 8

@@ -6,6 +6,7 @@
 .include benches/code_word.spice
 
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.include benches/next_stage_clock.spice
 Vpd pd_s 0 0
 Vpre pre_s 0 pwl(0 {vddd} {2.5*tper+0.5n} {vddd} {2.5*tper+1.5n} 0)
 
@@ -19,7 +20,7 @@ Bsn src_n 0 V = vdd/2 - 0.5*v(vd)
 .control
 set num_threads=1
 save v(clk) v(src_p) v(src_n) v(outp) v(outn)
-tran 0.2n 18.02u 0 2n uic
+tran 0.2n 18.02u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn)

@@ -1,17 +1,13 @@
 * Doolga wake-up from power-down
 
 .include benches/harness_macro.spice
-* At ngspice's default reltol the run at ff_hot stopped with a timestep too small on
-* the bench's load-switch drive 2.5 us after the PD pin's release, so this deck keeps 1e-4.
-* Smooth drives passed that run at 1e-3 but stopped other macro runs at CLK edges
-* (doc/design_notes.md, "Wake-up stopped at ff_hot at the default tolerance").
-.option reltol=1e-4
 .param tper=500n
 .param word=255 word_a={word} word_b={word} t_switch=1
 .include benches/code_word.spice
 
 * clock runs throughout
 Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.include benches/next_stage_clock.spice
 * PD pin released 0.5 ns after the first CLK rising edge
 * The run starts in the state that a long power-down leaves, so the pin is
 * released as soon as the reset is over. The figure counts from the PD pin, so it
@@ -64,7 +60,7 @@ set num_threads=1
 save v(clk) v(pd) v(outp) v(outn) v(ready)
 * The run ends 5.77 us after the PD pin's release. The measure takes the last read
 * as the final value only where the last two reads agree within a tenth of the band.
-tran 0.2n 6.02u 0 2n
+tran 0.2n 6.02u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(clk) v(pd) v(outp) v(outn) v(ready)

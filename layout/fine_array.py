@@ -116,39 +116,53 @@ def track_slots(placement):
     return slots
 
 
-# Switch rows: NMOS fingers of 2.4 um at most and PMOS fingers twice as wide
-FINGER_N = 2.4
-FINGER_P = 2 * FINGER_N
+# Switch rows: PMOS fingers twice as wide as the NMOS ones
+# The extracted netlist holds each finger as its own device, and each costs a model
+# evaluation in every whole-circuit step, so the Ca switches take fingers of 7.2 um
+# (eight a switch; 20 um from the PMOS to its well tap allows at most 9.25) and the
+# bits 4.8 um, as in layout/pcells.py.
 ROW_TAP = (0.0, 1.0)
 NMOS_B = (1.25, 1.55)
 NMOS_Y = 2.3
-A_RAIL = (NMOS_Y + FINGER_N + 0.3, NMOS_Y + FINGER_N + 0.6)
-PMOS_TOP = A_RAIL[1] + 0.5 + FINGER_P
-PMOS_B = (PMOS_TOP + 0.75, PMOS_TOP + 1.05)
-WELL_TAP = (PMOS_B[1] + 0.45, PMOS_B[1] + 1.45)
-WELL = (A_RAIL[1] + 0.19, WELL_TAP[1] + 0.24)
-ROW_HEIGHT = WELL[1]
 
 
-def switch_sizes(units):
-    """Fingers and finger widths of a switch for this many units, as in layout/pcells.py."""
-    fingers = max(1, units // 8)
+class Row:
+    """Heights in a switch row whose NMOS fingers are at most finger_n wide."""
+
+    def __init__(self, finger_n):
+        self.finger_n = finger_n
+        self.a_rail = (NMOS_Y + finger_n + 0.3, NMOS_Y + finger_n + 0.6)
+        self.pmos_top = self.a_rail[1] + 0.5 + 2 * finger_n
+        self.pmos_b = (self.pmos_top + 0.75, self.pmos_top + 1.05)
+        self.well_tap = (self.pmos_b[1] + 0.45, self.pmos_b[1] + 1.45)
+        self.well = (self.a_rail[1] + 0.19, self.well_tap[1] + 0.24)
+        self.height = self.well[1]
+
+
+CA_ROW = Row(7.2)
+BIT_ROW = Row(4.8)
+
+
+def switch_sizes(units, row):
+    """Fingers and finger widths of a switch for this many units."""
+    fingers = max(1, math.ceil(0.3 * units / row.finger_n - 1e-9))
     width_n = 0.3 * units / fingers
     return fingers, width_n, 2 * width_n
 
 
-def switch_length(units):
-    fingers = switch_sizes(units)[0]
+def switch_length(units, row):
+    fingers = switch_sizes(units, row)[0]
     return 0.51 * fingers + 0.3
 
 
-def draw_switch(cell, devices, x, units, lane):
+def draw_switch(cell, devices, x, units, lane, row):
     """Transmission gate with its origin at (x, 0) in row coordinates.
 
     Returns the x of its signal drop, NMOS gate drop, PMOS gate drop and bottom-plate riser.
     """
-    fingers, width_n, width_p = switch_sizes(units)
-    length = switch_length(units)
+    fingers, width_n, width_p = switch_sizes(units, row)
+    length = switch_length(units, row)
+    A_RAIL, PMOS_TOP, PMOS_B = row.a_rail, row.pmos_top, row.pmos_b
     cell.add(gdstk.Reference(devices[f"nmos_{units}"], (x, NMOS_Y)))
     cell.add(gdstk.Reference(devices[f"pmos_{units}"], (x, PMOS_TOP - width_p)))
     strips = [x + 0.07 + 0.51 * k for k in range(fingers + 1)]
@@ -192,28 +206,28 @@ def draw_switch(cell, devices, x, units, lane):
     return drop, x - 0.42, x + length + 0.42, x + length + 1.0 if lane else riser
 
 
-def draw_row(cell, devices, switches, lane, x_start, x_end):
+def draw_row(cell, devices, switches, lane, x_start, x_end, row):
     """One row of switches with its taps; returns the drop points of each switch."""
     points = []
     x = x_start
     for units in switches:
-        points.append(draw_switch(cell, devices, x, units, lane))
-        x += switch_length(units) + 2.2
+        points.append(draw_switch(cell, devices, x, units, lane, row))
+        x += switch_length(units, row) + 2.2
     assert x <= x_end, "switch row too long"
 
     # taps and rails along the row
     metal(cell, "Metal1", x_start - 8.0, ROW_TAP[0], x_end, ROW_TAP[1])
-    metal(cell, "Metal1", x_start - 8.0, WELL_TAP[0], x_end, WELL_TAP[1])
-    box(cell, NWELL, x_start - 1.5, WELL[0], x_end, WELL[1])
+    metal(cell, "Metal1", x_start - 8.0, row.well_tap[0], x_end, row.well_tap[1])
+    box(cell, NWELL, x_start - 1.5, row.well[0], x_end, row.well[1])
     tap = x_start - 1.0
     while tap + 1.0 <= x_end:
         cell.add(gdstk.Reference(devices["ptap"], (tap, ROW_TAP[0])))
-        cell.add(gdstk.Reference(devices["ntap"], (tap, WELL_TAP[0])))
+        cell.add(gdstk.Reference(devices["ntap"], (tap, row.well_tap[0])))
         tap += 4.0
     return points
 
 
-def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_start, x_end, spines, taps):
+def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_start, x_end, spines, taps, row):
     """Bottom-plate buses, two switch rows and the channel between them.
 
     Local y rises toward the array. switches_* list the units of each switch,
@@ -226,13 +240,13 @@ def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_star
     track_y = {line: channel_top - 0.25 - 0.5 * t for t, line in enumerate(lines)}
     channel_bottom = channel_top - 0.5 * len(lines)
     row_b_base = channel_bottom - 0.6
-    bus_y = {bus: ROW_HEIGHT + 1.2 + 0.9 * b for b, bus in enumerate(buses)}
+    bus_y = {bus: row.height + 1.2 + 0.9 * b for b, bus in enumerate(buses)}
 
     # row A above the channel, row B mirrored below it
     row_a = gdstk.Cell(name + "_row_a")
-    points_a = draw_row(row_a, devices, switches_a, False, x_start, x_end)
+    points_a = draw_row(row_a, devices, switches_a, False, x_start, x_end, row)
     row_b = gdstk.Cell(name + "_row_b")
-    points_b = draw_row(row_b, devices, switches_b, True, x_start, x_end)
+    points_b = draw_row(row_b, devices, switches_b, True, x_start, x_end, row)
     edge.add(gdstk.Reference(row_a, (0, 0)))
     edge.add(gdstk.Reference(row_b, (0, row_b_base), x_reflection=True))
 
@@ -248,11 +262,11 @@ def build_edge(devices, name, switches_a, switches_b, nets, buses, lines, x_star
             def row_y(y):
                 return row_b_base - y if mirror else y
             toward = 1 if mirror else -1
-            for x, y_from, line in ((drop, sum(A_RAIL) / 2, signal), (gate_n, NMOS_Y - 0.32, on),
-                                    (gate_p, PMOS_TOP + 0.32, on_b)):
+            for x, y_from, line in ((drop, sum(row.a_rail) / 2, signal), (gate_n, NMOS_Y - 0.32, on),
+                                    (gate_p, row.pmos_top + 0.32, on_b)):
                 metal(edge, "Metal2", x - 0.14, row_y(y_from) - 0.15 * toward, x + 0.14, track_y[line] + 0.15 * toward)
                 via(edge, "Via2", x, track_y[line])
-            start = row_y(sum(NMOS_B) / 2 if mirror else sum(PMOS_B) / 2) - 0.15
+            start = row_y(sum(NMOS_B) / 2 if mirror else sum(row.pmos_b) / 2) - 0.15
             metal(edge, "Metal2", riser - 0.14, start, riser + 0.14, bus_y[bus] + 0.15)
             via(edge, "Via2", riser, bus_y[bus])
 
@@ -367,10 +381,10 @@ def main():
         taps.setdefault(f"BOT{side}{group}", []).append(slots[(j, group)])
     ca_edge, ca_tracks, ca_buses, ca_base = build_edge(
         devices, "fine_array_ca", [192, 192], [192, 192], ca_nets, ["BOTPA", "BOTNA"], ca_lines, x_start, x_end,
-        spine_x, taps)
+        spine_x, taps, CA_ROW)
     bit_edge, bit_tracks, bit_buses_y, bit_base = build_edge(
         devices, "fine_array_bits", bit_switches, bit_switches, bit_nets, bit_buses, bit_lines, x_start, x_end,
-        spine_x, taps)
+        spine_x, taps, BIT_ROW)
 
     # Ca switches below the array, bit switches above it
     ca_offset = lower - 1.0 - max(ca_buses.values()) - 0.15
@@ -394,15 +408,16 @@ def main():
             via(top, "Via3", x, bus)
 
     # supply and shared signal spines on the left
-    low = ca_offset + ca_base - ROW_HEIGHT
-    high = bit_offset - bit_base + ROW_HEIGHT
+    low = ca_offset + ca_base - CA_ROW.height
+    high = bit_offset - bit_base + BIT_ROW.height
     for net, x in spine_x.items():
         metal(top, "Metal2", x - 0.2, low, x + 0.2, high)
         pin(top, "Metal2", net, x - 0.2, low, x + 0.2, low + 2.0)
-    for offset, tracks, base, sign in ((ca_offset, ca_tracks, ca_base, 1), (bit_offset, bit_tracks, bit_base, -1)):
+    for offset, tracks, base, sign, row in ((ca_offset, ca_tracks, ca_base, 1, CA_ROW),
+                                            (bit_offset, bit_tracks, bit_base, -1, BIT_ROW)):
         for net in ("VIP", "VIN", "VOP", "VON"):
             via(top, "Via2", spine_x[net], offset + sign * tracks[net])
-        for rail, net in ((ROW_TAP, "VSS"), (WELL_TAP, "VDDA")):
+        for rail, net in ((ROW_TAP, "VSS"), (row.well_tap, "VDDA")):
             for y in (offset + sign * sum(rail) / 2, offset + sign * (base - sum(rail) / 2)):
                 metal(top, "Metal1", spine_x[net] - 0.3, y - 0.3, x_start - 4.0, y + 0.3)
                 via(top, "Via1", spine_x[net], y)

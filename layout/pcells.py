@@ -1,4 +1,5 @@
 # Kit devices for the drawn arrays
+import math
 import os
 import pya
 
@@ -7,10 +8,11 @@ devices = [("cmim", "cmim", {"w": "2u", "l": "2u"}),
            ("nmos_reset", "nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
            ("ptap", "ptap1", {"w": "1u", "l": "1u"}),
            ("ntap", "ntap1", {"w": "1u", "l": "1u"})]
-# Fingers of 2.4 um (NMOS) and 4.8 um (PMOS) at most: 0.3 um of NMOS width for each unit,
-# and few fingers, because the extracted netlist holds each finger as its own device.
+# 0.3 um of NMOS width for each unit, PMOS twice as wide, in few fingers, because the
+# extracted netlist holds each finger as its own device: at most 7.2 um (NMOS) for the
+# Ca switches and 4.8 um for the bits, as in layout/fine_array.py.
 for count in units:
-    fingers = max(1, count // 8)
+    fingers = max(1, math.ceil(0.3 * count / (7.2 if count == 192 else 4.8) - 1e-9))
     devices.append((f"nmos_{count}", "nmos", {"w": f"{0.3 * count:.1f}u", "l": "0.13u", "ng": str(fingers)}))
     devices.append((f"pmos_{count}", "pmos", {"w": f"{0.6 * count:.1f}u", "l": "0.13u", "ng": str(fingers)}))
 

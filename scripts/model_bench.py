@@ -495,6 +495,7 @@ def transistor_deck(sequence):
         ".include benches/harness_macro.spice",
         f".param tper={tper}",
         "Vclk clk_s 0 pulse(0 {vddd} {tper/2} 1n 1n {tper/2-1n} {tper})",
+        ".include benches/next_stage_clock.spice",
         "Vpd pd_s 0 pwl(0 {vddd} 1n {vddd} 2n 0)",
     ]
     for bit in range(7, -1, -1):
@@ -528,7 +529,7 @@ def transistor_deck(sequence):
         "  quit 1",
         "end",
         "save v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)",
-        f"tran 0.2n {(len(words) + 6) * tper + 20e-9:.6e} 0 2n",
+        f"tran 0.2n {(len(words) + 6) * tper + 20e-9:.6e} 0 10n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata wave.dat v(clk) v(src_p) v(src_n) v(outp) v(outn) v(g7) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)",

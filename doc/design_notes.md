@@ -184,10 +184,38 @@ netlists, extracted arrays, reltol 1e-3):
 
 Every stop came 0.25 to 0.6 ns after a CLK edge or in the supply ramp, on a node next to an ideal
 source (VCM, an input pin, a gain pin, CLK), and a change of the deck's output step, maximum step,
-matrix solver or gmin moved it to another run or removed it. The cause was not found. The
-jumping drive is kept, with the wake-up deck at reltol 1e-4, the setting of the last green CI run.
+matrix solver or gmin moved it to another run or removed it. The cause was found later (next
+entry).
 
-### Maximum step of 10 ns tried and dropped
+### Timestep too small at the CLK edges
+The ff_hot wake-up netlist of the CI run that stopped (reltol 1e-3, ngspice alone on it) stops
+each time at 2.75042 us, 0.42 ns into a CLK rise, on `adc_on`. Three runs of that netlist:
+
+- drives from two pulse sources timed like the comparators, nothing else changed: the run ends at
+  6.02 us;
+- the comparators kept, and the kit's rppd resistors replaced by linear ones (a diagnosis run,
+  not a project netlist): the run passes 2.75 us and stops at 5.50042 us, again 0.42 ns into a
+  CLK rise, on VCM.
+
+So the stops at the CLK edges follow the comparator drive. A comparator reads CLK, which crosses
+half VDDD there, and once an iteration lands within the solver's tolerance of the threshold the
+drive jumps between 0 and VDDD from one iteration to the next, so Newton cannot converge at any
+step and the step is cut to nothing. A drive read from the clock source's node (drive 3 above)
+still switched within an iteration. Fix: the next stage's drives are pulse sources of their own,
+timed from the deck's CLK with 0.2 ns edges (`benches/next_stage_clock.spice`; the settling deck,
+whose clock is stretched, lists its own), so no bench source depends on a node.
+
+With that, the wake-up deck at reltol 1e-3 ran at every corner but lost the operating point of
+the rail-1 case at ss_cold: KLU stopped on a singular matrix in the clock generator's delay
+(`xoff1.slow`), gmin and source stepping both failed, at reltol 1e-4 too. With linear resistors
+in place of the kit's rppd (diagnosis only) KLU converged in 7 s, and ngspice's own sparse solver
+converges with the kit's resistors. The macro decks now use the sparse solver
+(`benches/harness_macro.spice`), which costs about 10% in matrix time, and the wake-up deck runs
+at ngspice's default tolerance: at ss_cold 3.7485 us in all three cases, worst error after READY
+0.0148%, 0.0147% and 0.0162% against 0.0143% and 0.0156% at 1e-4, in 3.1 CPU minutes a run against
+7.9 (`signoff sim signoff/doolga.toml wakeup --corner ss_cold`, extracted arrays).
+
+### Maximum step of 10 ns
 Between the clock edges the decks that read held samples take 2 ns steps, the maximum they are
 given, so that about half of a run's time points lie where nothing moves (gain at code 255 and tt:
 3058 points, about 1250 of them at the 2 ns limit, and 88% of the CPU in device evaluation). With
@@ -200,8 +228,35 @@ extracted arrays): gain at code 255 -0.00144 dB against -0.00153 dB at tt and 0.
 162.5 CPU minutes in 24 minutes, against 188.2, with three runs stopped early and the Cx-hold
 fault's run not made. But with 10 ns or 5 ns the runs stopped more often
 with a timestep too small at CLK edges and in the core decks' supply ramp (the gain run at ss_cold
-and code 64 at 44 ns, with the supply at 0.47 V, after 8 ns steps up the ramp), so the decks keep
-2 ns.
+and code 64 at 44 ns, with the supply at 0.47 V, after 8 ns steps up the ramp), so the decks kept
+2 ns then. Once the stops at the CLK edges had been traced to the comparator drive (previous
+entry), the sampled decks took 10 ns again, and a source of no level with a time point every
+2 ns through the first 100 ns holds the step to 2 ns in the supply ramp. The gain at ss_cold ran
+at all four codes (code 255: 0.018754 dB against 0.018467 dB), and at tt the four codes moved by
+1.3e-4 dB at most, in 1.0 CPU minutes a run against 1.26 at 2 ns (`signoff sim
+signoff/doolga.toml gain --corner C`). The settling deck keeps 1 ns.
+
+### Step control in the sampled decks
+With 10 ns steps between the edges, three quarters of a gain run's time points lie in the 10 ns
+after each clock edge (1834 points at code 255 and tt, 1400 of them there), at steps of 10 to
+50 ps, where the truncation error of the fast digital and switch nodes sets the step. ngspice's
+truncation-error factor trtol (7) scales the error it allows; at 25 the steps after an edge grow
+faster. Checked against trtol 7, each run on the same netlist (`signoff sim ... --corner C`, and
+ngspice alone on that run's deck with trtol 7):
+
+| run | trtol 7 | trtol 25 |
+|---|---|---|
+| gain, code 255, tt | -0.00145 dB, 47.8 s | -0.00149 dB, 33.7 s |
+| gain_step, tt, codes 64, 128, 192 | 0.09213, 0.09099, 0.08898 dB | 0.09208, 0.09104, 0.08901 dB |
+| THD, tt | -92.60 dBc | -92.20 dBc |
+| pd, ff_hot | 1.4871 uA | 1.4784 uA |
+| function, ff_hot | 0.00013 dB (last CI run) | 0.00012 dB |
+| wakeup, ff_hot | 3.7485 us, 0.0057% after READY (2 ns steps, KLU) | 3.7485 us, 0.0063% in all three cases |
+| model agreement, ss_hot | 0.0211 dB (last CI run) | 0.0199 dB, code change 0.0284 dB |
+
+trtol 60 gave 28.3 s for the gain run, but was not tried further. THD moved by 0.4 dB, against a
+stretch limit of -66 dBc; at 2 ns and before the drive and layout changes it read -93.7 dBc. The
+sampled decks use trtol 25; the settling deck keeps 7.
 
 ### Trapezoidal integration tried and dropped
 ngspice's default trapezoidal method took longer steps still, at 0.3 to 0.6 times the CPU of the
@@ -505,6 +560,20 @@ of CPU with the fingers merged), and the settled figures agreed within 4 ns. The
 now drawn with fingers of 2.4 um and 4.8 um at most, and the extracted array has 314
 transistors. The array grew from 21781 to 25241 um2, because the switch rows are taller.
 
+With 314 transistors the extracted array still held a third of the core's 1045, and the gain deck
+at code 255 and tt took 87 s of CPU against 57 s with each switch's fingers merged into one device
+(ngspice alone on the run's netlist, both at reltol 1e-3 and a 2 ns maximum step). The Ca switches
+now take fingers of 7.2 um (NMOS) and 14.4 um (PMOS), eight a switch, the widest that keep every
+part of the PMOS within 20 um of its well tap (LU.a; fingers of 9.6 um failed it), and the bits
+4.8 um and 9.6 um: the extracted array has 150 transistors, and the same run takes 58 s. The
+bit ratios at tt moved by 0.002% at most (at 1 MHz, before the change of frequency below), and
+the gain at code 255 and tt by 5e-5 dB (-0.00158 dB against -0.00153 dB, with the bench's new
+load-switch drive as well; `signoff sim signoff/doolga.toml gain --corner tt`). The array grew
+from 25465 to 32386 um2, as the Ca and bit switch rows are taller; the switches fill less than a
+fifth of each row's length, and the rows were not folded. Settling at ss_cold grew from 191.3 to
+196.3 ns (the fine stage's negative step, with the new load-switch drive as well; `signoff sim
+signoff/doolga.toml settling --corner ss_cold`), against 240 ns.
+
 ### Fine settling with the drawn array
 At ss_cold the fine stage settled in 97 ns on the schematic and in 196 ns with the extracted
 array, which made it slower than the coarse stage (`signoff sim signoff/doolga.toml settling
@@ -542,6 +611,17 @@ over the four corners (`signoff run signoff/fine_array.toml`, extracted array):
    +0.47% (bit 0), +0.45% (bit 1), +0.27% (bit 5) at tt, -0.60% at bit 0 at ss_cold.
 3. Ca rather than bit 5 under the strip: +0.42% (bit 0), +0.57% (bit 1), +0.26% (bit 5) at tt,
    -0.68% at bit 0 at ss_cold and +0.63% at bit 1 at ff_hot.
+
+The ss_cold figures of attempts 2 and 3 were not the capacitors. At ss_cold the transmission
+gates at mid-rail are nearly off, and with the bottom plate they form a time constant of about
+19 ns, which at 1 MHz takes (wRC)^2 = 1.4% off the sampled charge; bit 0 has more plate wiring
+for its unit than Ca has, so the loss did not cancel in the ratio. On the array with the wider
+fingers below, bit 0 at ss_cold read -1.08% at 1 MHz, +0.37% at 100 kHz, +0.39% at 10 kHz and
+-11.3% at 3 MHz, while ff_hot read the same from 10 kHz to 1 MHz, so no off-switch leakage shows
+there (ngspice alone on the run's netlist). The bench now takes the charges at 10 kHz: the worst
+figure is +0.63% at bit 1 at ff_hot, and ss_cold reads +0.39% (bit 0) and +0.53% (bit 1), close
+to tt (`signoff run signoff/fine_array.toml`). The model bench already took its
+transcapacitances at 100 kHz.
 
 An excess of 0.03 to 0.05 fF on the one- and two-unit bits is left, and bit 5 reads 0.26% high
 although its tracks are beside the strip, so the remaining term is not the track coupling alone.
