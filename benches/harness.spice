@@ -4,7 +4,12 @@
 .include benches/harness_common.spice
 
 * KLU solves the whole circuit's matrix about 10% faster than ngspice's sparse solver.
-.option klu
+* The truncation-error factor trtol is 25 in place of ngspice's 7: the step after each
+* clock edge grows faster, at 0.7 to 0.75 times the CPU time, while the gain at code 255
+* moved by 4e-5 dB, each gain step by 5e-5 dB and THD by 0.4 dB at -92.6 dBc
+* (doc/design_notes.md, "Step control in the sampled decks"). The settling deck, which
+* times a waveform, sets trtol 7 again.
+.option klu trtol=25
 
 * preset pin, driven by hand from each deck
 Rpre pre_s pre 50

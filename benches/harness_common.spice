@@ -2,13 +2,9 @@
 
 * The sampled figures need no more than ngspice's default reltol of 1e-3: from 1e-4,
 * the gain at code 255 moved by 2e-5 dB at tt and THD by 0.09 dB at -91 dBc, at 0.55 to
-* 0.6 times the CPU time. The truncation-error factor trtol is 25 in place of 7: the
-* step after each clock edge grows faster, at 0.7 to 0.75 times the CPU time, while the
-* gain at code 255 moved by 4e-5 dB, each gain step by 5e-5 dB, THD by 0.4 dB at -92.6 dBc,
-* the power-down current by 0.6% and the model's agreement by 0.001 dB (doc/design_notes.md,
-* "Step control in the sampled decks"). The settling deck, which times a waveform, sets
-* reltol 1e-4 and trtol 7 again. Each harness picks its matrix solver.
-.option reltol=1e-3 trtol=25
+* 0.6 times the CPU time. The settling deck, which times a waveform, sets 1e-4 again.
+* Each harness picks its matrix solver and its truncation-error factor.
+.option reltol=1e-3
 
 * supplies, and a separate one for the bench's own load switches
 * The core decks start from all nodes at zero (uic), because the clocked core has

@@ -11,6 +11,10 @@
 * sparse solver converges (doc/design_notes.md, "Timestep too small at the CLK edges").
 .option sparse
 
+* ngspice's own truncation-error factor: with trtol 25 the function run at ss_cold read
+* the gain 1.13 dB low, and 0.40 dB high with 2 ns steps, against +0.003 dB at trtol 7.
+.option trtol=7
+
 * supplies at full level from the start, and their values for the decks' checks
 .param powered=1
 .csparam vdd={vdd}

@@ -292,16 +292,20 @@ in ``signoff/pending``.
        tracks and buses end at their last landing, and a bit-ratio row takes
        each bit's Cx/Ca (codes 1 to 32) with VIN driven opposite to VIP.
      - ``bit_ratio`` row of ``signoff/fine_array.toml`` (extracted). It is
-       unmet at the one- and two-unit bits (0.68% worst at ss_cold) and stands
-       in ``signoff/pending`` with three recorded attempts.
+       unmet at the one- and two-unit bits (0.63% worst, bit 1 at ff_hot,
+       taken at 10 kHz) and stands in ``signoff/pending`` with three
+       recorded attempts.
    * - 27
      - Halving CI cannot come from the macro decks alone, because the core
        decks already take about half of the table, and the coarse array adds
        its extraction and ratio bench.
      - major
      - Target 0.6 times the earlier table (at most 108 CPU minutes). The macro
-       decks start from the power-down operating point with KLU, and each
-       saving is listed with the figure it was checked against.
+       decks start from the power-down operating point on the sparse solver,
+       the next stage's drives are pulse sources rather than comparators of
+       CLK, the fine array's switches have fewer fingers, the sampled decks
+       take 10 ns steps with trtol 25, and each saving is listed with the
+       figure it was checked against.
      - The bench-minutes table of every CI run. It is still over 108 and the
        item stands in ``signoff/pending``.
    * - 28

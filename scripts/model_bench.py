@@ -377,7 +377,7 @@ def loop_measure(label, source, plus, first, second):
     ]
 
 
-def loop_deck(high):
+def loop_deck(high, solver):
     """Both op-amps in their hold phase on the project's own stages at their largest gain.
 
     The coarse op-amp holds with one unit flipped (code 3) and the fine array
@@ -388,7 +388,7 @@ def loop_deck(high):
     lines += [
         "* A 1 TOhm shunt on every node gives the shorted groups' floating plates a DC path,",
         "* so the operating point converges by gmin stepping rather than source stepping.",
-        ".option rshunt=1e12",
+        f".option rshunt=1e12 {solver}",
         ".param cv=0 ci=0 fv=0 fi=0",
         "VDDA VDDA 0 {vdd}",
         "VDDD VDDD 0 {vddd}",
@@ -459,7 +459,8 @@ def loop_deck(high):
     ]
 
     # The time constant is 1/(2 pi fc), which holds while the margin is near 90 degrees.
-    control = [".control", "set num_threads=1"]
+    # no transient start if the operating point fails
+    control = [".control", "set num_threads=1", "optran 0 1 1 1p 1p 0"]
     control += loop_measure("coarse", "c", "csp", "ac1", "ac2")
     control += loop_measure("fine", "f", "fsp", "ac3", "ac4")
     control += [".endc", ".end", ""]
@@ -636,7 +637,15 @@ def block_parameters(work, vdd, high, timing):
     inputs = {f"C_{name.upper()}_IN": need(opamps, f"cin_{name}_ff", "opamps deck") for name in ("coarse", "fine")}
     settle = None
     if timing:
-        settle = ngspice(work, "loops", loop_deck(high))
+        # The operating point of this deck fails on one solver or the other from corner
+        # to corner (at ss_cold the sparse solver's came out NaN, at tt KLU's gmin and
+        # source stepping failed), so KLU is tried where the sparse solver fails; either
+        # converged point is the same circuit's.
+        try:
+            settle = ngspice(work, "loops", loop_deck(high, "sparse"))
+        except BenchError:
+            progress("loops.sp: no operating point on the sparse solver, trying KLU")
+            settle = ngspice(work, "loops_klu", loop_deck(high, "klu"))
     # op-amp loads for the slew rate: the fine array sampling at code 63 on the
     # coarse op-amp, and the next stage with Ca and Cx on the fine op-amp
     load = {

@@ -255,8 +255,16 @@ ngspice alone on that run's deck with trtol 7):
 | model agreement, ss_hot | 0.0211 dB (last CI run) | 0.0199 dB, code change 0.0284 dB |
 
 trtol 60 gave 28.3 s for the gain run, but was not tried further. THD moved by 0.4 dB, against a
-stretch limit of -66 dBc; at 2 ns and before the drive and layout changes it read -93.7 dBc. The
-sampled decks use trtol 25; the settling deck keeps 7.
+stretch limit of -66 dBc; at 2 ns and before the drive and layout changes it read -93.7 dBc.
+
+In the CI run with trtol 25 in every sampled deck, the macro's function run at ss_cold read the
+gain 1.134 dB low with a 44 mV offset, and every core run held its figure (gain at code 255 and
+ss_cold 0.01854 dB against 0.01847 dB, the 191 to 192 step there 0.07377 dB against 0.07347 dB).
+The same function netlist read +0.0026 dB at trtol 7 (+0.0028 dB in the run before), and +0.397 dB
+at trtol 25 with 2 ns steps, so the error comes from the looser step control, not the 10 ns steps
+(ngspice alone on that run's netlist). Where in the macro the held charge goes wrong was not run
+down. The core decks (gain, gain_step, THD) use trtol 25; the macro decks (function, pd, power,
+wake-up, the model's whole-circuit run) and the settling deck keep 7.
 
 ### Trapezoidal integration tried and dropped
 ngspice's default trapezoidal method took longer steps still, at 0.3 to 0.6 times the CPU of the
