@@ -59,8 +59,12 @@ def deck_head(title):
     ])
 
 
-def ngspice(work, name, text):
-    """Run one deck in batch mode and return the figures it echoes."""
+def ngspice(work, name, text, echo_failure=True):
+    """Run one deck in batch mode and return the figures it echoes.
+
+    A caller that handles the failure itself passes echo_failure=False, and the
+    failed lines stay in the deck's log only.
+    """
     deck = os.path.join(work, f"{name}.sp")
     log = os.path.join(work, f"{name}.log")
     with open(deck, "w") as handle:
@@ -74,7 +78,8 @@ def ngspice(work, name, text):
               if re.search(r"\berror\b|timestep too small|singular matrix|no convergence", line, re.I)
               and "warning" not in line.lower()]
     if result.returncode != 0 or failed:
-        sys.stderr.write("\n".join(failed[-10:] or output.splitlines()[-10:]) + "\n")
+        if echo_failure:
+            sys.stderr.write("\n".join(failed[-10:] or output.splitlines()[-10:]) + "\n")
         raise BenchError(f"{name}.sp failed (log {log})")
     figures = {}
     for key, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE):
@@ -642,9 +647,9 @@ def block_parameters(work, vdd, high, timing):
         # source stepping failed), so KLU is tried where the sparse solver fails; either
         # converged point is the same circuit's.
         try:
-            settle = ngspice(work, "loops", loop_deck(high, "sparse"))
+            settle = ngspice(work, "loops", loop_deck(high, "sparse"), echo_failure=False)
         except BenchError:
-            progress("loops.sp: no operating point on the sparse solver, trying KLU")
+            progress("loops.sp: no operating point on the sparse solver (see loops.log), trying KLU")
             settle = ngspice(work, "loops_klu", loop_deck(high, "klu"))
     # op-amp loads for the slew rate: the fine array sampling at code 63 on the
     # coarse op-amp, and the next stage with Ca and Cx on the fine op-amp
