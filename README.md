@@ -43,7 +43,7 @@ f = code mod 64.
 ## Results
 
 Every figure below is from one run of `.ci/run` in a fresh clone with an empty HOME (commit
-513a498; `make check`, which runs `signoff run` on the three configurations over the four locked
+da173fd; `make check`, which runs `signoff run` on the three configurations over the four locked
 corners: tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst
 corner is given. `signoff/doolga.toml` ended in SIGNOFF PASS, `signoff/coarse_array.toml` in
 SIGNOFF PASS and `signoff/fine_array.toml` in SIGNOFF OPEN, its bit-ratio row being unmet and
@@ -59,41 +59,43 @@ sample. `doc/datasheet.md` lists every row with its generated table.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Gain error at codes 0, 64, 128, 255 | within 0.2 dB | 0.018 dB | ss_cold, code 255 | extracted arrays |
-| Gain step across each coarse boundary | at least 0 dB | 0.073 dB | ss_cold, 191 to 192 | extracted arrays |
-| Fine-step DNL, 10 mismatch samples | within 0.75 LSB | 0.179 LSB | ss_hot, sample 4 | model |
-| Whole circuit at code 160, gain error | within 0.2 dB | -0.0036 dB | ss_hot | macro, extracted arrays |
-| Settling to 0.05% of 0.8 Vpp, code 255, both signs | at most 240 ns | 191.3 ns | ss_cold | extracted arrays |
-| Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 92.0 uV | ff_hot | extracted arrays |
+| Gain step across each coarse boundary | at least 0 dB | 0.074 dB | ss_cold, 191 to 192 | extracted arrays |
+| Fine-step DNL, 10 mismatch samples | within 0.75 LSB | 0.118 LSB | ss_cold, sample 9 | model |
+| Whole circuit at code 160, gain error | within 0.2 dB | -0.0037 dB | ss_hot | macro, extracted arrays |
+| Settling to 0.05% of 0.8 Vpp, code 255, both signs | at most 240 ns | 196.3 ns | ss_cold | extracted arrays |
+| Input-referred noise, code 255, 85 C (estimate) | at most 120 uV | 91.7 uV | ff_hot | extracted arrays |
 | Active power at 2 MS/s | at most 800 uW | 488 uW | tt | macro, extracted arrays |
-| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 1.51 uA | ff_hot, code 255 | macro, extracted arrays |
+| Power-down current from VDDA, VDDD and VCM, clock running | at most 2 uA | 1.49 uA | ff_hot, code 255 | macro, extracted arrays |
 | Wake-up to 0.1% after the PD pin's release | at most 5 us | 3.75 us | every corner | macro, extracted arrays |
-| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -93.7 dBc | tt | extracted arrays |
+| THD at 0.8 Vpp, code 255 (stretch) | at most -66 dBc | -92.2 dBc | tt | extracted arrays |
 | Coarse op-amp phase margin, differential | at least 60 deg | 74.2 deg | tt | schematic |
 | Fine op-amp phase margin, differential | at least 60 deg | 81.3 deg | ff_hot | schematic |
 | Coarse op-amp common-mode phase margin, both phases | at least 45 deg | 76.6 deg | ss_cold | schematic |
 | Fine op-amp common-mode phase margin, both phases | at least 45 deg | 78.8 deg | ss_cold | schematic |
 | Bias start-up from supply ramp or PD release | at most 2 us | 0.84 us | ss_hot | schematic |
 | Bias reference current after start-up | at least 2 uA | 7.6 uA | ss_cold | schematic |
-| Model against transistors, codes 0, 64, 128, 191, 192, 255 | within 0.05 dB | 0.021 dB | ss_hot | model and macro |
+| Model against transistors, codes 0, 64, 128, 191, 192, 255 | within 0.05 dB | 0.017 dB | ss_hot | model and macro |
 | Control logic bench around the model | no failed check | 0 | Icarus | RTL |
 | Control logic outputs unknown after reset | none | 0 | Icarus | RTL |
 | Routed logic DRC and antenna violations | none | 0 | stock flow | routed logic |
 | Routed logic worst slack, slow corner, 5% derate | at least 0 ns | 0.368 ns | hold | routed logic |
 | Routed logic worst slack, fast corner, 5% derate | at least 0 ns | 0.097 ns | hold | routed logic |
-| Word changed every sample through the logic (project row) | within 0.2 dB | 0.029 dB | ss_hot | macro, extracted arrays |
-| Gain error at code 255, 5 mismatch samples (project row) | within 0.2 dB | -0.008 dB | tt, sample 4 | extracted arrays |
-| Spread of Cx bit 5 over 5 mismatch samples (project row) | sigma/mean at most 0.0025 | 0.0009 | tt | extracted arrays |
+| Word changed every sample through the logic (project row) | within 0.2 dB | 0.026 dB | ss_hot | macro, extracted arrays |
+| Gain error at code 255, 5 mismatch samples (project row) | within 0.2 dB | -0.010 dB | tt, sample 1 | extracted arrays |
+| Spread of Cx bit 5 over 5 mismatch samples (project row) | sigma/mean at most 0.0025 | 0.0008 | tt | extracted arrays |
 | Wake-up with the outputs held at either rail (project row) | at most 5 us | 3.75 us | ss_cold, both rails | macro, extracted arrays |
-| Output error after READY rises (project row) | at most 0.1% | 0.014% | ss_cold | macro, extracted arrays |
+| Output error after READY rises (project row) | at most 0.1% | 0.015% | ss_cold | macro, extracted arrays |
 | Output error after READY, outputs held at a rail (project row) | at most 0.1% | 0.016% | ss_cold, VDDA | macro, extracted arrays |
 | Fine-step DNL, nominal capacitors (project row) | within 0.75 LSB | 0.080 LSB | tt | model |
 | Adjacent coarse gains 2/1, 4/2, 8/4 against 2 (project row) | within 0.1% | 0.0098% | ff_hot | extracted coarse array |
-| Each Cx bit against Ca, bits 0 to 5 (project row) | within 0.2% | -0.68% (unmet) | ss_cold, bit 0 | extracted fine array |
+| Each Cx bit against Ca, bits 0 to 5 (project row) | within 0.2% | +0.63% (unmet) | ff_hot, bit 1 | extracted fine array |
 
-The bit-ratio row is unmet: the one- and two-unit bits read 0.68% heavy (bit 0, ss_cold) and
-0.63% (bit 1, ff_hot) against Ca, and the larger bits are within 0.2%. Three attempts are on
+The bit-ratio row is unmet: the one- and two-unit bits read 0.47% (bit 0) and 0.63% (bit 1)
+heavy against Ca at ff_hot, bit 5 reads 0.24% to 0.29% heavy, and bits 2 to 4 are within 0.2%. The charges are taken at 10 kHz;
+at 1 MHz the switches' resistance at ss_cold had read bit 0 at -0.68%, which was not the
+capacitors (`doc/design_notes.md`). Three attempts are on
 record in `doc/design_notes.md` ("Small bits heavier than nominal against Ca"), and the row stands
-in `signoff/pending`. That is 0.007 and 0.013 of a unit, about 0.01 LSB of the fine step, so the DNL rows hold.
+in `signoff/pending`. That is 0.005 and 0.013 of a unit, about 0.01 LSB of the fine step, so the DNL rows hold.
 
 Every planted fault was caught in the same run. The Cx hold switches wired to their own side
 (in the layout script and the schematic together) moved `function_typical` to -2.93 dB. One
@@ -112,8 +114,8 @@ analysis, so the deck adds the sampled kT/C of both input capacitor sets to the 
 The power-down figure is the larger of codes 255 and 0, and counts VDDA, VDDD and the current at
 the macro's VCM pin, apart from the bench's own load on VCM. Active power at tt is 488 uW.
 
-The model follows the transistors within 0.0025 dB at tt and 0.021 dB at ss_hot, against 0.02 dB
-aimed at for ss_hot (`doc/design_notes.md`, "Model against the transistors at the slow corners").
+The model follows the transistors within 0.0023 dB at tt and 0.017 dB at ss_hot, within the
+0.02 dB aimed at for ss_hot (`doc/design_notes.md`, "Model against the transistors at the slow corners").
 The DNL is worst at the coarse boundaries (codes 64, 128, 192), where the fine stage's last step
 and the coarse stage's mismatch meet. `doc/linearity.md` lists the model's gain, step and DNL at
 every code and corner with nominal capacitors.
@@ -137,8 +139,8 @@ scripts/parasitics.py build/extracted/coarse_array.spice --cell coarse_array --n
 ### The drawn fine array
 
 `signoff run signoff/fine_array.toml` in the same CI run: DRC clean in the kit's KLayout deck,
-LVS match, capacitance extraction, and the bit-ratio row above, unmet. The cell is 25465 um2 and
-its extracted wiring capacitance is 2854 fF (figure `fine_array.wiring_fF`). Each summing node
+LVS match, capacitance extraction, and the bit-ratio row above, unmet. The cell is 32386 um2
+(its wiring capacitance figure, `fine_array.wiring_fF`, was not read again from this run). Each summing node
 carries 105.0 fF besides its 255 units, 8.65% of Ca (192 units of 6.32 fF, 1213 fF) at tt
 (`signoff sim signoff/doolga.toml blk_fine_array_load --corner tt`). The layouts and their
 figures are described in `doc/datasheet.md`.
@@ -146,17 +148,17 @@ figures are described in `doc/datasheet.md`.
 ### What CI costs
 
 The CI run above took 33 minutes of wall time on 8 cores, and its bench-minutes table, which
-sums the time of each ngspice run while eight run at once, came to 212.5 CPU minutes: wakeup 47.6
-(four corners and the two rail cases, at reltol 1e-4), model 43.0 (its whole-circuit run on the
-macro, 10 us at each corner), gain 29.5 (with the 5 mismatch samples), gain_step 24.6, function
-16.3 (with its fault rerun), settling 13.8, pd 9.7, thd 8.6, dnl 8.5 (40 mismatch samples and the
-nominal row), and 10.9 for power, noise, stability, startup, the array ratio benches, fine_draws,
-flow and the logic benches. An earlier run, with the wake-up deck at reltol 1e-3 (25.6 CPU minutes, one run lost at ff_hot), read 188.2 in 33 minutes. Both are
-over the 108 CPU minutes and 30 minutes that a 2-core machine of the slower speed needs, and the
-item stands in `signoff/pending` with its attempts in `doc/design_notes.md` ("CI cost with the
-drawn coarse array"). On a 2-core machine of this speed the runs would take about 212.5 / 2 = 106
-minutes, plus about 6 minutes of layout, flow, extraction and tests, within CI's 120 minutes; on
-one of the slower speed, up to twice that, which would not finish.
+sums the time of each ngspice run while eight run at once, came to 145.6 CPU minutes: model 43.0
+(its whole-circuit run on the macro, 9 us at each corner), wakeup 20.1 (four corners and the two
+rail cases), settling 12.4, gain 12.3 (with the 5 mismatch samples), function 12.0 (with its fault
+rerun), gain_step 11.2, pd 10.1, dnl 9.9 (40 mismatch samples and the nominal row), thd 3.3, and
+11.3 for power, noise, stability, startup, the array ratio benches, fine_draws, flow and the
+logic benches. The run before read 212.5 in 33 minutes. This is still over the 108 CPU minutes
+and 30 minutes that a 2-core machine of the slower speed needs, and the item stands in
+`signoff/pending` with its attempts in `doc/design_notes.md` ("CI cost with the drawn coarse
+array"). On a 2-core machine of this speed the runs would take about 145.6 / 2 = 73 minutes,
+plus about 6 minutes of layout, flow, extraction and tests, within CI's 120 minutes; on one of
+the slower speed, up to twice that, about 152 minutes, which would not finish.
 
 ## Use
 

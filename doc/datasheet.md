@@ -109,37 +109,37 @@ Figures from `signoff run signoff/coarse_array.toml` (signoff 1.6c, SIGNOFF PASS
 | Row | Description | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | `gain_pair_ratio` | adjacent coarse gains 2/1, 4/2 and 8/4 on the differential charge, minus 2, relative, worst pair (extracted array) | within ±0.1 % | 0.009791 % | ff_hot | extracted array | met |
-| `gain_error` | gain minus nominal at codes 0, 64, 128, 255 (transistors, extracted core) | within ±0.2 dB | 0.01847 dB | ss_cold, code 255 | extracted arrays | met |
-| `gain_monotonic` | gain step from code-1 to code across each coarse boundary (transistors, extracted core) | at least 0 dB | 0.07347 dB | ss_cold, code 192 | extracted arrays | met |
-| `dnl` | largest \|DNL\| of the fine step over all 256 codes, with capacitor mismatch (model) | at most 0.75 LSB | 0.1789 LSB | ss_hot, sample 4 | model | met |
-| `settling` | settling to 0.05% of a 0.8 Vpp differential output step at code 255 (transistors, extracted core) | at most 240 ns | 191.3 ns | ss_cold | extracted arrays | met |
-| `noise` | input-referred noise at code 255, estimate from .noise plus sampled kTC terms (schematic estimate) | at most 120 uV | 91.98 uV | ff_hot, 85 C | extracted arrays, estimate | met |
-| `thd` | THD at 0.8 Vpp differential output, code 255 (transistors) | at most -66 dBc | -93.7 dBc | tt | extracted arrays | stretch, met |
-| `power` | active power from both supplies at 2 MS/s (transistors) | at most 800 uW | 487.6 uW | tt | extracted arrays | met |
-| `pd_current` | power-down current drawn from VDDA, VDDD and the VCM pin together, clock running (transistors) | at most 2 uA | 1.508 uA | ff_hot | extracted arrays | met |
-| `wakeup` | time from power-down release until the output stays within 0.1% of final, constant input (transistors) | at most 5 us | 3.749 us | tt | extracted arrays | met |
-| `function_typical` | whole circuit at code 160, least-squares gain minus nominal (transistors) | within ±0.2 dB | 0.001273 dB | tt | extracted arrays | met |
-| `function` | whole circuit at code 160, least-squares gain minus nominal, every corner (transistors) | within ±0.2 dB | -0.0036 dB | ss_hot | extracted arrays | met |
+| `gain_error` | gain minus nominal at codes 0, 64, 128, 255 (transistors, extracted core) | within ±0.2 dB | 0.01854 dB | ss_cold, code 255 | extracted arrays | met |
+| `gain_monotonic` | gain step from code-1 to code across each coarse boundary (transistors, extracted core) | at least 0 dB | 0.07377 dB | ss_cold, code 192 | extracted arrays | met |
+| `dnl` | largest \|DNL\| of the fine step over all 256 codes, with capacitor mismatch (model) | at most 0.75 LSB | 0.1181 LSB | ss_cold, sample 9 | model | met |
+| `settling` | settling to 0.05% of a 0.8 Vpp differential output step at code 255 (transistors, extracted core) | at most 240 ns | 196.3 ns | ss_cold | extracted arrays | met |
+| `noise` | input-referred noise at code 255, estimate from .noise plus sampled kTC terms (schematic estimate) | at most 120 uV | 91.66 uV | ff_hot, 85 C | extracted arrays, estimate | met |
+| `thd` | THD at 0.8 Vpp differential output, code 255 (transistors) | at most -66 dBc | -92.19 dBc | tt | extracted arrays | stretch, met |
+| `power` | active power from both supplies at 2 MS/s (transistors) | at most 800 uW | 487.8 uW | tt | extracted arrays | met |
+| `pd_current` | power-down current drawn from VDDA, VDDD and the VCM pin together, clock running (transistors) | at most 2 uA | 1.487 uA | ff_hot | extracted arrays | met |
+| `wakeup` | time from power-down release until the output stays within 0.1% of final, constant input (transistors) | at most 5 us | 3.748 us | tt | extracted arrays | met |
+| `function_typical` | whole circuit at code 160, least-squares gain minus nominal (transistors) | within ±0.2 dB | 0.001247 dB | tt | extracted arrays | met |
+| `function` | whole circuit at code 160, least-squares gain minus nominal, every corner (transistors) | within ±0.2 dB | -0.003674 dB | ss_hot | extracted arrays | met |
 | `stability_coarse` | coarse op-amp differential loop phase margin at its largest feedback factor (transistors) | at least 60 deg | 74.22 deg | tt | schematic | met |
 | `stability_fine` | fine op-amp differential loop phase margin at its largest feedback factor (transistors) | at least 60 deg | 81.26 deg | ff_hot | schematic | met |
 | `stability_cm_coarse` | coarse op-amp common-mode loop phase margin (transistors) | at least 45 deg | 76.65 deg | ss_cold | schematic | met |
 | `stability_cm_fine` | fine op-amp common-mode loop phase margin (transistors) | at least 45 deg | 78.79 deg | ss_cold | schematic | met |
 | `bias_startup` | bias start-up time from a supply ramp and from power-down release, worst of the two (transistors) | at most 2 us | 0.8377 us | ss_hot | schematic | met |
 | `bias_running` | bias reference current after start-up, least of the two starts (transistors) | at least 2 uA | 7.638 uA | ss_cold | schematic | met |
-| `model_agreement` | largest \|model - transistor\| settled gain over the tested codes (model against transistors) | at most 0.05 dB | 0.0211 dB | ss_hot | model against transistors | met |
+| `model_agreement` | largest \|model - transistor\| settled gain over the tested codes (model against transistors) | at most 0.05 dB | 0.01713 dB | ss_hot | model against transistors | met |
 | `logic_bench` | self-checking logic bench around the model: failed checks | at most 0 | 0 | tt | RTL and model in Icarus | met |
 | `logic_reset` | outputs unknown after reset | at most 0 | 0 | tt | RTL and model in Icarus | met |
 | `flow_violations` | routing DRC and antenna violations of the routed logic | at most 0 | 0 | tt | routed logic | met |
 | `flow_slack_slow` | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.3678 ns | tt | routed logic | met |
 | `flow_slack_fast` | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.097 ns | tt | routed logic | met |
-| `code_change` | gain word changed every sample through codes 0, 64, 128, 191, 192 and 255 and back, crossing 191/192 and 255/192 both ways, each word 0.2 ns after CLK rises: worst \|gain - nominal of its own code\| over the twelve samples of the model bench's whole-circuit run (transistors) | at most 0.2 dB | 0.02935 dB | ss_hot | model against transistors | met |
-| `gain_mismatch` | gain minus nominal at code 255 (every Cx bit and the largest coarse gain) with mismatch, 5 fixed-seed samples, every sample (transistors) | within ±0.2 dB | -0.00808 dB | tt, code 255, sample 4 | extracted arrays | met |
-| `fine_unit_draws` | spread (sigma over mean) of Cx bit 5 over 5 mismatch samples: about 0.0009 when each of its 32 units takes its own draw, 0.005 when they share one | at most 0.0025 | 0.0009085 | tt, sigma/mean of 5 samples | extracted array | met |
-| `wakeup_rails` | wake-up with both op-amps' outputs held at VSS (rail 1) or at VDDA (rail 2) until PD is released (transistors) | at most 5 us | 3.749 us | ss_cold, rail 1 | extracted arrays | met |
-| `ready_settled` | worst \|output - final\| relative to final over every output read after READY rises, from the power-down state, constant input, in the wakeup row's runs (transistors) | at most 0.1 % | 0.0143 % | ss_cold | extracted arrays | met |
-| `ready_settled_rails` | worst \|output - final\| relative to final over every output read after READY rises, with both op-amps' outputs held at VSS (rail 1) or at VDDA (rail 2) until PD is released (transistors) | at most 0.1 % | 0.01565 % | ss_cold, rail 2 | extracted arrays | met |
+| `code_change` | gain word changed every sample through codes 0, 64, 128, 191, 192 and 255 and back, crossing 191/192 and 255/192 both ways, each word 0.2 ns after CLK rises: worst \|gain - nominal of its own code\| over the twelve samples of the model bench's whole-circuit run (transistors) | at most 0.2 dB | 0.02563 dB | ss_hot | model against transistors | met |
+| `gain_mismatch` | gain minus nominal at code 255 (every Cx bit and the largest coarse gain) with mismatch, 5 fixed-seed samples, every sample (transistors) | within ±0.2 dB | -0.01024 dB | tt, code 255, sample 1 | extracted arrays | met |
+| `fine_unit_draws` | spread (sigma over mean) of Cx bit 5 over 5 mismatch samples: about 0.0009 when each of its 32 units takes its own draw, 0.005 when they share one | at most 0.0025 | 0.0007603 | tt, sigma/mean of 5 samples | extracted array | met |
+| `wakeup_rails` | wake-up with both op-amps' outputs held at VSS (rail 1) or at VDDA (rail 2) until PD is released (transistors) | at most 5 us | 3.748 us | ss_cold, rail 1 | extracted arrays | met |
+| `ready_settled` | worst \|output - final\| relative to final over every output read after READY rises, from the power-down state, constant input, in the wakeup row's runs (transistors) | at most 0.1 % | 0.01479 % | ss_cold | extracted arrays | met |
+| `ready_settled_rails` | worst \|output - final\| relative to final over every output read after READY rises, with both op-amps' outputs held at VSS (rail 1) or at VDDA (rail 2) until PD is released (transistors) | at most 0.1 % | 0.01621 % | ss_cold, rail 2 | extracted arrays | met |
 | `dnl_typical` | largest \|DNL\| of the fine step over all 256 codes, nominal capacitors, typical corner (model) | at most 0.75 LSB | 0.07998 LSB | tt | model | met |
-| `bit_ratio` | each Cx bit against Ca (Cx_b/Ca from the held summing nodes' charge, VIN stepped opposite to VIP) minus nominal b/192, worse side (extracted array) | within ±0.2 % | -0.6845 % | ss_cold, code 1 | extracted array | missed, open: the one- and two-unit Cx bits read up to 0.68 percent off nominal against Ca (ss_cold, bit 0) on the extracted array; three recorded attempts in doc/design_notes.md, "Small bits heavier than nominal against Ca" |
+| `bit_ratio` | each Cx bit against Ca (Cx_b/Ca from the held summing nodes' charge, VIN stepped opposite to VIP) minus nominal b/192, worse side (extracted array) | within ±0.2 % | 0.6332 % | ff_hot, code 2 | extracted array | missed, open: the one- and two-unit Cx bits read up to 0.63 percent above nominal against Ca (ff_hot, bit 1) on the extracted array; three recorded attempts in doc/design_notes.md, "Small bits heavier than nominal against Ca" |
 
 | Configuration | Check | Status | Items passed | Not passed |
 |---|---|---|---|---|
@@ -255,21 +255,22 @@ bottom-plate rims of every unit (the dummy rows stand 0.7 um further out to leav
 one TopMetal2 bus for each half. No Cx unit sits in the rows that a TopMetal2 bus crosses, so
 every unit of a bit sees the same summing-node metal. The bottom plates run on Metal4 tracks to
 Metal3 buses, the Cx tracks beside the strip and the Ca tracks under it. The Ca switches stand
-in two rows below the array and the Cx switches in two rows above it, with fingers of 2.4 um
-(NMOS) and 4.8 um (PMOS) at most, so that the extracted netlist stays quick to simulate. Every
+in two rows below the array and the Cx switches in two rows above it, with fingers of 7.2 um
+(NMOS) and 14.4 um (PMOS) for Ca and 4.8 um and 9.6 um for the bits at most, so that the
+extracted netlist holds few devices (150) and stays quick to simulate. Every
 track and bus ends at its last landing.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 25465 um2 | `signoff run signoff/fine_array.toml` |
+| area | 32386 um2 | `signoff run signoff/fine_array.toml` |
 | wiring capacitance, whole cell | 2854 fF | same run |
 | summing node to its own Cx and Ca bottom plates, per unit | 0.31 to 0.36 fF | `scripts/parasitics.py` on the same extraction |
-| Cx bit against Ca minus nominal b/192, bits 0 to 5 | +0.63% (bit 1, ff_hot) to -0.68% (bit 0, ss_cold) | same run, four corners; unmet, in `signoff/pending` |
+| Cx bit against Ca minus nominal b/192, bits 0 to 5 | -0.14% (bit 2, ff_hot) to +0.63% (bit 1, ff_hot), charges at 10 kHz | same run, four corners; unmet, in `signoff/pending` |
 
 The bit-ratio bench holds the summing nodes at VCMI, drives VIP and VIN in opposite directions
 in the sampling state and VOP and VON in the hold state, takes the charges as transcapacitances
-at 1 MHz and compares (Qsample - Qhold)/(Qsample + Qhold) with b/192. The one- and two-unit bits
-read up to 0.7% heavy, about 0.04 fF on one unit, which moves a fine step by less than 0.01 LSB
+at 10 kHz and compares (Qsample - Qhold)/(Qsample + Qhold) with b/192. The one- and two-unit bits
+read up to 0.63% heavy, about 0.04 fF on one unit, which moves a fine step by less than 0.01 LSB
 but misses the row's 0.2%.
 
 ## Coarse array layout

@@ -323,8 +323,21 @@ to 26.8). The first CI run read 188.2 CPU minutes in 33 minutes without the fine
 configuration. The last green CI run, with the wake-up deck back at reltol 1e-4 and every other deck
 unchanged, read 212.5 CPU minutes in 33 minutes: wakeup 47.6 against 25.6 at 1e-3, and the
 unchanged decks within about 10% of the first run (model 43.0 against 44.8, gain 29.5 against
-26.8, gain_step 24.6 against 21.4). The item stands
-in `signoff/pending` with that figure.
+26.8, gain_step 24.6 against 21.4).
+
+5. Fewer extracted devices and a bench without discontinuities: the fine array's switches in
+   fingers of 7.2 and 4.8 um (314 to 150 transistors), the next stage's drives from pulse sources,
+   the sparse solver in the macro decks, 10 ns steps outside the supply ramp and trtol 25 in the
+   core decks (entries above). A CI run with trtol 25 in every sampled deck read 111.3 CPU
+   minutes in 24 minutes, but lost the function row at ss_cold (-1.13 dB) and the model's loop
+   deck at ss_cold. With trtol 7 again in the macro decks and the loop deck's KLU retry, the
+   last green CI run (`.ci/run` in a fresh clone, commit da173fd) read 145.6 CPU minutes in 33
+   minutes: model 43.0, wakeup 20.1 (47.6 before), settling 12.4, gain 12.3 (29.5), function
+   12.0, gain_step 11.2 (24.6), pd 10.1, dnl 9.9, thd 3.3 (8.6), and 11.3 for the rest.
+
+The item stands in `signoff/pending` with that figure. The largest term left is the model
+bench's whole-circuit run on the macro (about 10 CPU minutes a corner at trtol 7); the macro
+decks at trtol 25 would bring the table near 115 once the ss_cold function error is understood.
 
 ### Model against the transistors at the slow corners
 The model follows the transistors within 0.0025 dB at tt and 0.0041 dB at ff_hot, but within
