@@ -140,7 +140,8 @@ scripts/parasitics.py build/extracted/coarse_array.spice --cell coarse_array --n
 
 `signoff run signoff/fine_array.toml` in the same CI run: DRC clean in the kit's KLayout deck,
 LVS match, capacitance extraction, and the bit-ratio row above, unmet. The cell is 32386 um2
-(its wiring capacitance figure, `fine_array.wiring_fF`, was not read again from this run). Each summing node
+and its
+extracted wiring capacitance is 3000 fF (figure `fine_array.wiring_fF`). Each summing node
 carries 105.0 fF besides its 255 units, 8.65% of Ca (192 units of 6.32 fF, 1213 fF) at tt
 (`signoff sim signoff/doolga.toml blk_fine_array_load --corner tt`). The layouts and their
 figures are described in `doc/datasheet.md`.

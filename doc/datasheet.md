@@ -98,7 +98,7 @@ it was found and the netlist that gave it: "extracted arrays" means the whole ci
 fine and coarse arrays from their Magic extractions and every other block on its schematic,
 "extracted array" a row on one drawn array alone, "schematic" a block deck, and "model" the
 real-number model with its parameters from block simulations of the same corner and sample.
-The figures are from one `.ci/run` in a fresh clone with an empty HOME (commit 513a498), whose
+The figures are from one `.ci/run` in a fresh clone with an empty HOME (commit da173fd), whose
 run folders the table's generator read.
 
 <!-- results table: begin -->
@@ -263,7 +263,7 @@ track and bus ends at its last landing.
 | Figure | Value | Run |
 |---|---|---|
 | area | 32386 um2 | `signoff run signoff/fine_array.toml` |
-| wiring capacitance, whole cell | 2854 fF | same run |
+| wiring capacitance, whole cell | 3000 fF | same run |
 | summing node to its own Cx and Ca bottom plates, per unit | 0.31 to 0.36 fF | `scripts/parasitics.py` on the same extraction |
 | Cx bit against Ca minus nominal b/192, bits 0 to 5 | -0.14% (bit 2, ff_hot) to +0.63% (bit 1, ff_hot), charges at 10 kHz | same run, four corners; unmet, in `signoff/pending` |
 
