@@ -29,7 +29,9 @@ if op_bad gt 0
   quit 1
 end
 save i(vdda) i(vddd) v(vdda) v(vddd)
-tran 0.2n 5u 0 2n
+* 10 ns steps between the clock edges, as in the sampled decks: at tt the power read
+* 487.81 uW against 487.82 uW with 2 ns steps, in 202 s of CPU against 248 s.
+tran 0.2n 5u 0 10n
 * average over two whole periods after the preset, logic included
 let power_a = -i(vdda) * v(vdda) * 1e6
 let power_d = -i(vddd) * v(vddd) * 1e6

@@ -367,7 +367,8 @@ def loop_measure(label, source, plus, first, second):
     probe = f"vd{source}p"
     lines = []
     for kind in ("v", "i"):
-        lines += [f"alterparam {source}{kind}=1", "reset", "ac dec 30 1meg 1g", f"alterparam {source}{kind}=0"]
+        lines += [f"alter @{kind}d{source}p[acmag]=1", f"alter @{kind}d{source}n[acmag]=-1", "ac dec 30 1meg 1g",
+                  f"alter @{kind}d{source}p[acmag]=0", f"alter @{kind}d{source}n[acmag]=0"]
     return lines + [
         f"let t = -1/(1-1/(2*({first}.i({probe})*{second}.v({plus})-{first}.v({plus})*{second}.i({probe}))"
         f"+{first}.v({plus})+{second}.i({probe})))",
@@ -464,8 +465,23 @@ def loop_deck(high, solver):
     ]
 
     # The time constant is 1/(2 pi fc), which holds while the margin is near 90 degrees.
-    # no transient start if the operating point fails
-    control = [".control", "set num_threads=1", "optran 0 1 1 1p 1p 0"]
+    # No transient start if the operating point fails, and an operating point that
+    # failed (NaN or a node off the supply) stops the deck at once. The four AC runs then
+    # switch their probe sources with alter, without a reset, so each starts from that
+    # converged point: after alterparam and reset each AC run searched for it anew, which
+    # failed on the sparse solver at ss_cold and took 12.7 CPU minutes.
+    lines += [".csparam vdd={vdd}"]
+    nodes = ("vcm", "vbn", "cop", "con", "fop", "fon")
+    ok = " * ".join(f"(v({node}) gt 0) * (v({node}) lt vdd)" for node in nodes)
+    control = [
+        ".control", "set num_threads=1", "optran 0 1 1 1p 1p 0",
+        "op",
+        f"let op_ok = {ok} * (abs(v(vcm) - vdd/2) lt 0.01*vdd)",
+        "if op_ok eq 0",
+        '  echo "loops: no operating point"',
+        "  quit 1",
+        "end",
+    ]
     control += loop_measure("coarse", "c", "csp", "ac1", "ac2")
     control += loop_measure("fine", "f", "fsp", "ac3", "ac4")
     control += [".endc", ".end", ""]
@@ -642,10 +658,10 @@ def block_parameters(work, vdd, high, timing):
     inputs = {f"C_{name.upper()}_IN": need(opamps, f"cin_{name}_ff", "opamps deck") for name in ("coarse", "fine")}
     settle = None
     if timing:
-        # The operating point of this deck fails on one solver or the other from corner
-        # to corner (at ss_cold the sparse solver's came out NaN, at tt KLU's gmin and
-        # source stepping failed), so KLU is tried where the sparse solver fails; either
-        # converged point is the same circuit's.
+        # The sparse solver found this deck's operating point at all four corners, and
+        # KLU's gmin and source stepping failed at tt, ss_hot and ff_hot. KLU is kept as the
+        # second try, as the sparse solver's search is not assured; either converged point
+        # is the same circuit's.
         try:
             settle = ngspice(work, "loops", loop_deck(high, "sparse"), echo_failure=False)
         except BenchError:
