@@ -13,6 +13,9 @@
 
 * ngspice's own truncation-error factor: with trtol 25 the function run at ss_cold read
 * the gain 1.13 dB low, and 0.40 dB high with 2 ns steps, against +0.003 dB at trtol 7.
+* A fine code latch's 1 fF store node flipped within one time step that the truncation
+* test let pass, as its charge lies below chgtol (doc/design_notes.md, "Fine code latch
+* flipped at trtol 25").
 .option trtol=7
 
 * supplies at full level from the start, and their values for the decks' checks

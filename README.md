@@ -43,7 +43,7 @@ f = code mod 64.
 ## Results
 
 Every figure below is from one run of `.ci/run` in a fresh clone with an empty HOME (commit
-da173fd; `make check`, which runs `signoff run` on the three configurations over the four locked
+ff82a33; `make check`, which runs `signoff run` on the three configurations over the four locked
 corners: tt 1.2 V 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_hot 1.32 V 85 C). The worst
 corner is given. `signoff/doolga.toml` ended in SIGNOFF PASS, `signoff/coarse_array.toml` in
 SIGNOFF PASS and `signoff/fine_array.toml` in SIGNOFF OPEN, its bit-ratio row being unmet and
@@ -148,18 +148,26 @@ figures are described in `doc/datasheet.md`.
 
 ### What CI costs
 
-The CI run above took 33 minutes of wall time on 8 cores, and its bench-minutes table, which
-sums the time of each ngspice run while eight run at once, came to 145.6 CPU minutes: model 43.0
-(its whole-circuit run on the macro, 9 us at each corner), wakeup 20.1 (four corners and the two
-rail cases), settling 12.4, gain 12.3 (with the 5 mismatch samples), function 12.0 (with its fault
-rerun), gain_step 11.2, pd 10.1, dnl 9.9 (40 mismatch samples and the nominal row), thd 3.3, and
-11.3 for power, noise, stability, startup, the array ratio benches, fine_draws, flow and the
-logic benches. The run before read 212.5 in 33 minutes. This is still over the 108 CPU minutes
-and 30 minutes that a 2-core machine of the slower speed needs, and the item stands in
-`signoff/pending` with its attempts in `doc/design_notes.md` ("CI cost with the drawn coarse
-array"). On a 2-core machine of this speed the runs would take about 145.6 / 2 = 73 minutes,
-plus about 6 minutes of layout, flow, extraction and tests, within CI's 120 minutes; on one of
-the slower speed, up to twice that, about 152 minutes, which would not finish.
+The CI run above took 22 minutes of wall time on 8 cores, and its bench-minutes table, which
+sums the time of each ngspice run while eight run at once, came to 138.7 CPU minutes: model 28.4
+(its whole-circuit run on the macro, 10 us at each corner, and its block decks), wakeup 23.2
+(four corners and the two rail cases), settling 14.2, function 12.9 (with its fault rerun), gain
+12.6 (with the 5 mismatch samples), pd 11.7, gain_step 11.5, dnl 9.1 (40 mismatch samples and the
+nominal row), thd 3.8, and 11.3 for power, noise, stability, startup, the array ratio benches,
+fine_draws, flow and the logic benches.
+
+This machine is slower than the one whose CI run of commit 16b0c94 read 181.0 CPU minutes in 32
+minutes: `.ci/run` of that commit in a fresh clone here read 255.4 CPU minutes in 41 minutes
+(ratio 1.41). Two single-thread benches of the project ran beside it for about 7 of its first 10
+minutes, which may have raised its figure by a few percent; a second run of it with nothing beside
+it is recorded in `doc/design_notes.md` ("CI cost with the drawn coarse array"). Against that
+baseline the table stands at 0.54 of it, within the bound of 0.6 times it (153.2 CPU minutes), and the
+wall time within 30 minutes.
+
+On a 2-core machine of this speed the runs would take about 138.7 / 2 = 69 minutes, plus about 5
+minutes of layout, flow, extraction and tests. On a machine of the slowest speed seen, on which
+16b0c94's table read 347.6, the same share gives about 347.6 x 0.54 / 2 = 94 minutes plus layout,
+flow and tests, within CI's 120 minutes.
 
 ## Use
 

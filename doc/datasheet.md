@@ -98,7 +98,7 @@ it was found and the netlist that gave it: "extracted arrays" means the whole ci
 fine and coarse arrays from their Magic extractions and every other block on its schematic,
 "extracted array" a row on one drawn array alone, "schematic" a block deck, and "model" the
 real-number model with its parameters from block simulations of the same corner and sample.
-The figures are from one `.ci/run` in a fresh clone with an empty HOME (commit da173fd), whose
+The figures are from one `.ci/run` in a fresh clone with an empty HOME (commit ff82a33), whose
 run folders the table's generator read.
 
 <!-- results table: begin -->
