@@ -189,7 +189,7 @@ in ``signoff/pending``.
        2-core figures in the README. With the model, the DNL and the routed
        logic it read 181.0 CPU minutes in 32 minutes, over the 160 and 30
        aimed at, with three recorded attempts; the bound of row 27 replaced
-       this one and is met.
+       this one.
    * - 17
      - The wake-up measure took the last sample, 0.75 us after the 5 us limit,
        as the final value. A 0.5% tail with a 5 us time constant reads 0.091%
@@ -309,8 +309,9 @@ in ``signoff/pending``.
        searches for its operating point once, and each saving is listed with
        the figure it was checked against.
      - The bench-minutes table of every CI run. On commit ff82a33 it read
-       138.7 CPU minutes in 22 minutes, 0.54 of the 255.4 that 16b0c94's CI
-       run read on the same machine (README, "What CI costs").
+       138.7 CPU minutes in 22 minutes, 0.70 of the 198.2 that 16b0c94's CI
+       run read on the same machine (README, "What CI costs"). The CPU bound
+       is not met, and the item stands in ``signoff/pending``.
    * - 28
      - A ratio row of 0.2% on each coarse gain is looser than the DNL budget:
        gain 4 at +0.2% and gain 8 at -0.2% both pass and shrink the 191 to 192

@@ -157,17 +157,20 @@ nominal row), thd 3.8, and 11.3 for power, noise, stability, startup, the array 
 fine_draws, flow and the logic benches.
 
 This machine is slower than the one whose CI run of commit 16b0c94 read 181.0 CPU minutes in 32
-minutes: `.ci/run` of that commit in a fresh clone here read 255.4 CPU minutes in 41 minutes
-(ratio 1.41). Two single-thread benches of the project ran beside it for about 7 of its first 10
-minutes, which may have raised its figure by a few percent; a second run of it with nothing beside
-it is recorded in `doc/design_notes.md` ("CI cost with the drawn coarse array"). Against that
-baseline the table stands at 0.54 of it, within the bound of 0.6 times it (153.2 CPU minutes), and the
-wall time within 30 minutes.
+minutes. `.ci/run` of that commit in a fresh clone here, with nothing else running, read 198.2 CPU
+minutes in 34 minutes. That run stopped at a planted fault whose build failed on the kit's
+temporary file (a failure that later commits fixed), so the fine array's configuration, with its
+ratio bench of 3.8 CPU minutes in the other run, was not run. An earlier run of it read 255.4 in
+41 minutes, but two single-thread benches of the project ran beside it, and each bench of that
+run read up to 1.7 times its figure in the quiet one (dnl), so it is not used. Against 198.2 the bound
+is 0.6 x 198.2 = 119 CPU minutes (about 121 with the ratio bench), and the table of 138.7 is 0.70 of
+it: the CPU bound is not met, and the item stands in `signoff/pending`. The wall time is within
+the 30 minutes.
 
-On a 2-core machine of this speed the runs would take about 138.7 / 2 = 69 minutes, plus about 5
-minutes of layout, flow, extraction and tests. On a machine of the slowest speed seen, on which
-16b0c94's table read 347.6, the same share gives about 347.6 x 0.54 / 2 = 94 minutes plus layout,
-flow and tests, within CI's 120 minutes.
+On a 2-core machine of this speed the runs would take about 138.7 / 2 = 69 minutes, plus a few
+minutes of layout, flow, extraction and tests, within CI's 120 minutes. On a machine of the
+slowest speed seen, on which 16b0c94's table read 347.6, the same share gives about
+347.6 x 0.70 / 2 = 122 minutes plus layout, flow and tests, which would not finish.
 
 ## Use
 

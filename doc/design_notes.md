@@ -344,11 +344,17 @@ unchanged decks within about 10% of the first run (model 43.0 against 44.8, gain
    against 10.1), with every figure as before but the power's 487.805 uW against 487.82.
 
 The bound is set against the machine that runs CI. `.ci/run` of commit 16b0c94, in a fresh
-clone on this machine, read 255.4 CPU minutes in 41 minutes against the 181.0 in 32 minutes of
-the machine that first gave it, so this machine is slower and the bound is 0.6 x 255.4 = 153.2.
-Two single-thread benches ran beside that run for about 7 of its first 10 minutes. The table of
-138.7 is 0.54 of it, and 22 minutes of wall time are within the 30, so the item is met and left
-`signoff/pending`. The macro decks at trtol 25 would cut the table further, but lose a fine code
+clone on this machine with nothing else running, read 198.2 CPU minutes in 34 minutes, against
+181.0 in 32 minutes on the machine that first gave it. It stopped at the model fault, whose
+build failed on the kit's temporary file ("Planted fault's build failed on the kit's temporary
+file"), so the fine array's configuration and its ratio bench (3.8 CPU minutes in the other run)
+were not run. A first run of it read 255.4 in 41 minutes, but two single-thread benches ran beside
+it for about 7 of its first 10 minutes, and its gain benches read 41.7 against 26.3 and gain_step
+29.1 against 18.3 in the quiet run, so that figure is not used. The bound is 0.6 x 198.2 = 119
+CPU minutes (about 121 with the ratio bench), and the table of 138.7 is 0.70 of it. The wall time,
+22 minutes, is within the 30. The item stays in `signoff/pending` with this figure. KLU in the
+macro decks would take off about 5% (function at tt: 112.4 s of CPU against 118.7 s, +0.00124
+dB either way), and the macro decks at trtol 25 would cut the table further, but lose a fine code
 latch's state ("Fine code latch flipped at trtol 25").
 
 ### Fine code latch flipped at trtol 25
